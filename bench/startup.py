@@ -1,0 +1,141 @@
+"""Start-up bench figures"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from eurypa import figures, rawfile
+from eurypa.errors import MeasurementError
+
+ORDERS = ("together", "vcc_first", "vddl_first")
+PAIR = "i(l.xdut.xpn.lf)"
+REFERENCE = "i(vsense)"
+
+DESIGN_CURRENT = 24e-3
+DESIGN_REFERENCE = 100e-6
+STEP = 0.1
+STEP_TOLERANCE = 0.02
+
+# averaging windows, and the time kept clear of the reference step's edge
+WINDOW = 1e-6
+FINAL_WINDOW = 0.2e-6
+GUARD = 50e-9
+
+# largest drift, as a share of the mean before the step and of the rise after it
+SETTLED_BEFORE = 0.01
+SETTLED_AFTER = 0.02
+
+
+@dataclass(frozen=True)
+class Response:
+    pair_before: float
+    reference_before: float
+    pair_after: float
+    pair_peak: float
+    reference_step: float
+    step_time: float
+
+    @property
+    def ratio(self):
+        """Pair current over its design value at the reference current actually drawn."""
+        return self.pair_before / (DESIGN_CURRENT * self.reference_before / DESIGN_REFERENCE)
+
+    @property
+    def overshoot_pct(self):
+        return 100 * (self.pair_peak - self.pair_after) / (self.pair_after - self.pair_before)
+
+
+def window(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples lie from {start * 1e6:.6g} us to {stop * 1e6:.6g} us")
+    return values[inside]
+
+
+def find_step(time, reference):
+    """Time at which the reference current crosses the middle of its 10% step."""
+    final = np.mean(window(time, reference, time[-1] - FINAL_WINDOW, time[-1]))
+    middle = final * (1 + 1 / (1 + STEP)) / 2
+    below = np.flatnonzero(reference < middle)
+    if len(below) == 0 or below[-1] >= len(time) - 2:
+        raise MeasurementError(f"the reference current never settles above {middle * 1e6:.4g} uA, so no step is found")
+    return time[below[-1] + 1]
+
+
+def response(time, pair, reference):
+    """Pair current before and after the reference step, its peak, and the step taken."""
+    time, pair, reference = (np.asarray(vector, dtype=float) for vector in (time, pair, reference))
+    if not (time.ndim == 1 and time.shape == pair.shape == reference.shape and len(time) > 2):
+        raise MeasurementError(f"time, pair and reference currents must be vectors of one length, not "
+                               f"{time.shape}, {pair.shape} and {reference.shape}")
+    if not (np.all(np.isfinite(pair)) and np.all(np.isfinite(reference))):
+        raise MeasurementError("a pair or reference current is not a finite number")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+
+    # average both currents just before the step
+    step_time = find_step(time, reference)
+    start, stop = step_time - GUARD - WINDOW, step_time - GUARD
+    if start < time[0]:
+        raise MeasurementError(f"the step at {step_time * 1e6:.6g} us leaves no {WINDOW * 1e6:g} us window before it")
+    pair_before = window(time, pair, start, stop)
+    reference_before = np.mean(window(time, reference, start, stop))
+    if reference_before < 0.5 * DESIGN_REFERENCE:
+        raise MeasurementError(f"the reference current is {reference_before * 1e6:.4g} uA before the step, "
+                               f"so the supplies have not come up")
+    if np.mean(pair_before) < 0.1 * DESIGN_CURRENT:
+        raise MeasurementError(f"the pair current is {np.mean(pair_before) * 1e3:.4g} mA before the step, "
+                               f"so the bias has not started")
+    if np.ptp(pair_before) > SETTLED_BEFORE * np.mean(pair_before):
+        raise MeasurementError(f"the pair current moves by {np.ptp(pair_before) * 1e3:.4g} mA in the "
+                               f"{WINDOW * 1e6:g} us before the step, so it has not settled")
+
+    # take the final value and the peak after it
+    pair_final = window(time, pair, time[-1] - FINAL_WINDOW, time[-1])
+    reference_after = np.mean(window(time, reference, time[-1] - FINAL_WINDOW, time[-1]))
+    rise = np.mean(pair_final) - np.mean(pair_before)
+    reference_step = reference_after / reference_before - 1
+    if abs(reference_step - STEP) > STEP_TOLERANCE:
+        raise MeasurementError(f"the reference current steps by {100 * reference_step:.3g}%, not {100 * STEP:g}%")
+    if rise < 0.5 * reference_step * np.mean(pair_before):
+        raise MeasurementError(f"the pair current rises by {1e3 * rise:.4g} mA for a {100 * reference_step:.3g}% "
+                               f"step of the reference, less than half of that step")
+    if np.ptp(pair_final) > SETTLED_AFTER * rise:
+        raise MeasurementError(f"the pair current still moves by {np.ptp(pair_final) * 1e3:.4g} mA at the end of "
+                               f"the run, so it has not settled after the step")
+
+    peak = np.max(pair[time >= stop])
+    return Response(float(np.mean(pair_before)), float(reference_before), float(np.mean(pair_final)),
+                    float(peak), float(reference_step), float(step_time))
+
+
+def measure(path):
+    plot = rawfile.read_plot(path, "time")
+    return response(plot["time"], plot[PAIR], plot[REFERENCE])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasurementError("the environment variable SIGNOFF_DIR is not set")
+
+    # measure every order before printing
+    responses = []
+    for order in ORDERS:
+        figures.note(f"reading the {order.replace('_', ' ')} order")
+        responses.append((order, measure(Path(folder) / f"{order}.raw")))
+
+    # print the figures of each order
+    for order, result in responses:
+        figures.note(f"{order.replace('_', ' ')}: pair current {result.pair_before * 1e3:.4g} mA at IREF "
+                     f"{result.reference_before * 1e6:.4g} uA, {result.pair_after * 1e3:.4g} mA after a "
+                     f"{100 * result.reference_step:.3g}% step at {result.step_time * 1e6:.6g} us, "
+                     f"peak {result.pair_peak * 1e3:.4g} mA")
+        figures.show("bias_ratio", result.ratio)
+        figures.show("bias_overshoot_pct", result.overshoot_pct)
+
+
+if __name__ == "__main__":
+    figures.run(main)

@@ -1,0 +1,5 @@
+"""eurypa measurement library"""
+
+from eurypa.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasurementError(ValueError):
+    """A figure cannot be taken from the input that was given."""

@@ -1,0 +1,26 @@
+# Detector settling
+
+DET must settle within one level of the det bench, 0.6 ns, because the bench holds each drive level for that long and reads DET over its last 0.15 ns. The first cut of the detector did not.
+
+## What was seen
+
+The detector alone was driven at the collectors' DC level through 30 ohm and stepped in 1 dB levels (schematic, tt, 2.5 V, 25 C). After a step to about +2 dBm, DET overshot by 70% of the step at 0.2 ns and was still 1% of the step away from its final value 1.5 ns later.
+
+## Causes and fixes
+
+| cause | fix |
+|---|---|
+| A 0.6 pF bypass held the common emitters while the rectified current rose, so the pair current overshot until the emitters caught up. | The bypass is 96 fF. That is still a few ohms at 120 GHz against the tens of ohms of the emitters. |
+| The base feeds were 3.3 kohm. The mean base voltage moves with drive, because the junction charge is nonlinear, and it relaxed over 0.4 ns through the feed and the 0.16 pF on each base. | The feeds are 0.66 kohm, which costs about 0.1 dB of collector swing. |
+| The node XA of the difference mirror settles with its capacitance over the gm of xmd, and at low drive xmd carries only the standing current. | xmc returns 2/3 of the replica current instead of 3/4, so the standing current is 1/3 of the quiescent current and XA settles in about 0.2 ns. |
+
+## Result
+
+The det bench compares DET after one level with DET after ten, at the lowest and the highest level, as det_settle_db.
+
+| run (schematic, 25 C) | det_settle_db |
+|---|---|
+| tt, 2.5 V | 0.037 dB |
+| ss with wcs passives and HBTs, 2.375 V | 0.048 dB |
+
+The larger part is a slow drift at the highest level, where the amplifier itself warms up. The DET filter (3.9 kohm with 18 fF) has a time constant of 71 ps and leaves under 1 mV of 120 GHz ripple at +4.7 dBm.
