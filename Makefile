@@ -12,7 +12,7 @@ BENCHES := compression smallsig det startup pump modes band
 
 # typical-corner chain and its results table
 main: venv
-	signoff sim signoff/eurypa.toml $(BENCHES) --corner tt --out build/main
+	signoff sim signoff/eurypa.toml $(BENCHES) --corner tt --samples 0 --out build/main
 	@cat build/main/spec/table.md
 
 # everything that CI runs
@@ -41,7 +41,7 @@ pending:
 
 # one bench at one corner: make compression CORNER=ss_hot
 $(BENCHES): venv
-	signoff sim signoff/eurypa.toml $@ --corner $(CORNER) --out build/sim-$@
+	signoff sim signoff/eurypa.toml $@ --corner $(CORNER) --samples 0 --out build/sim-$@
 
 # DET fixed curve, made once from a typical schematic run and committed
 det-curve: venv

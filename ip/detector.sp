@@ -85,8 +85,9 @@ xrfr1 IDET BRP VSS rppd w=0.5u l=1u
 xrfr2 IDET BRN VSS rppd w=0.5u l=1u
 
 * emitter degeneration
-* 0.32 kohm at 0.15 mA a pair is 1.8 Vt, which bends the law from square to linear above
-* +2 dBm and keeps DET under 1.1 V at +7 dBm. The width holds detector and replica within 0.3%.
+* 0.32 kohm at 0.15 mA a pair is 1.8 Vt, which bends the law from square toward linear above
+* +2 dBm, so DET stays under 1.1 V at the top of the range. The width holds detector and replica
+* within 0.3%.
 xred ED VSS VSS rppd w=8u l=9.6u
 xrer ER VSS VSS rppd w=8u l=9.6u
 * 96 fF holds the emitters at 120 GHz; a larger bypass makes the current overshoot after a step
@@ -106,10 +107,11 @@ xqref_6 IDET IDET EREF VSS npn13G2 Nx=1
 xqref_7 IDET IDET EREF VSS npn13G2 Nx=1
 xqref_8 IDET IDET EREF VSS npn13G2 Nx=1
 xrref EREF VSS VSS rppd w=4u l=12.2u
+* 150 fF holds the base bias, where the 60 GHz of the two taps cancels
 xcref IDET VSS cap_cmim w=10u l=10u
 
 * cascodes
-* one unit a side carries the current peaks at +7 dBm
+* one unit a side, as XD and XR filter the 120 GHz current: 0.65 mA peak at 440 mV of collector swing
 xqcd XA VCAS XD VSS npn13G2 Nx=1
 xqcr XB VCAS XR VSS npn13G2 Nx=1
 
@@ -117,9 +119,13 @@ xqcr XB VCAS XR VSS npn13G2 Nx=1
 * VCAS sits 1 V below VCC in both modes, so no HBT here sees more than 1.3 V, and XA keeps room
 * to fall 1.4 V below VCC at the top of the range. A pmos diode sets it: an HBT diode from VCC
 * sent the first Newton steps to a NaN temperature, and the operating point then failed at ss.
+* The chain runs whatever EN does, so its current is the detector's share of the idle current.
+* 20u/0.5u drops about 0.75 V at 6 uA, and xrcs 0.1 V more
 xmcb VCB VCB VCC VCC sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xrcs VCB VCAS VSS rppd w=0.5u l=6u
-xrcb VCAS VSS VSS rppd w=0.5u l=80u
+xrcs VCB VCAS VSS rppd w=0.5u l=36u
+* 250 kohm sets the 6 uA
+xrcb VCAS VSS VSS rppd w=0.5u l=480u
+* 150 fF holds VCAS against the cascode base current at 120 GHz
 xccb VCAS VSS cap_cmim w=10u l=10u
 
 * difference current
@@ -132,16 +138,20 @@ xmc XA XB VCC VCC sg13_hv_pmos w=24u l=1u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33
 * xmo copies xmd to about 2.5% (one sigma). A closer copy needs a longer, larger pair, and XA
 * then settles too slowly for the det bench.
 xmd XA XA VCC VCC sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* half of xmd, so the load carries half the difference current
 xmo DET XA VCC VCC sg13_hv_pmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * load
-* 3.9 kohm puts DET near 0.9 V at +7 dBm; the width holds it within 0.2%
+* 3.9 kohm keeps DET under 0.95 V with 450 mV of collector swing at every corner; the width
+* holds it within 0.2%
 xrl DET VSS VSS rppd w=2u l=30u
 
 * normal mode
 * DET_OFF shorts the reference, which turns every current here off, and holds DET at VSS.
 * DET_EN is not needed, as both switches are nmos.
+* 2u/0.45u pulls IDET to 0.16 V with 50 uA in it and 1.14 V on its gate
 xmoff IDET DET_OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* DET carries no current once the reference is off, so 1u/0.45u only has to empty the node
 xmcl DET DET_OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * estimated wire loads

@@ -10,8 +10,8 @@ The detector alone was driven at the collectors' DC level through 30 ohm and ste
 
 | cause | fix |
 |---|---|
-| A 0.6 pF bypass held the common emitters while the rectified current rose, so the pair current overshot until the emitters caught up. | The bypass is 96 fF. That is still a few ohms at 120 GHz against the tens of ohms of the emitters. |
-| The base feeds were 3.3 kohm. The mean base voltage moves with drive, because the junction charge is nonlinear, and it relaxed over 0.4 ns through the feed and the 0.16 pF on each base. | The feeds are 0.66 kohm, which costs about 0.1 dB of collector swing. |
+| A 0.6 pF bypass held the common emitters while the rectified current rose, so the pair current overshot until the emitters caught up. | The bypass is 96 fF, which is still 14 ohm at 120 GHz against the 50 to 170 ohm of the emitters. |
+| The base feeds were 3.3 kohm. The mean base voltage moves with drive, because the junction charge is nonlinear, and it relaxed over 0.4 ns through the feed and the 0.13 pF on each base. | The feeds are 0.66 kohm, which costs about 0.1 dB of collector swing. |
 | The node XA of the difference mirror settles with its capacitance over the gm of xmd, and at low drive xmd carries only the standing current. | xmc returns 2/3 of the replica current instead of 3/4, so the standing current is 1/3 of the quiescent current and XA settles in about 0.2 ns. |
 
 ## Result
@@ -20,7 +20,9 @@ The det bench compares DET after one level with DET after ten, at the lowest and
 
 | run (schematic, 25 C) | det_settle_db |
 |---|---|
-| tt, 2.5 V | 0.037 dB |
-| ss with wcs passives and HBTs, 2.375 V | 0.048 dB |
+| tt, 2.375 to 2.625 V | 0.036 to 0.038 dB |
+| ss with wcs passives and HBTs, 2.375 to 2.625 V | 0.049 to 0.052 dB |
+| ff with bcs passives and HBTs, 2.375 to 2.625 V | 0.035 to 0.036 dB |
+| tt, ten mismatch samples | 0.037 to 0.046 dB |
 
 The larger part is a slow drift at the highest level, where the amplifier itself warms up. The DET filter (3.9 kohm with 18 fF) has a time constant of 71 ps and leaves under 1 mV of 120 GHz ripple at +4.7 dBm.
