@@ -21,8 +21,10 @@ ren en_drive en 1k
 rpump pump_drive pump_en 1k
 rtest test 0 1k
 
-* 100 ohm differential source behind the balun, the compression bench's levels
-venv env 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 0.08944 0.5000n 0.08944 0.5100n 0.17846 0.9000n 0.17846 0.9100n 0.20024 1.3000n 0.20024 1.3100n 0.22467 1.7000n 0.22467 1.7100n 0.25208 2.1000n 0.25208 2.1100n 0.28284 2.5000n 0.28284 2.5100n 0.31735 2.9000n 0.31735 2.9100n 0.35608 3.3000n 0.35608 3.3100n 0.39953 3.7000n 0.39953 3.7100n 0.44828 4.1000n 0.44828)
+* 100 ohm differential source behind the balun
+* Level 0 is -20 dBm, then nine levels 1.25 dB apart from -13 to -3 dBm, 0.4 ns each, because
+* gain falls off toward the band edges and IP1dB spreads wider than at 60 GHz.
+venv env 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 0.08944 0.5000n 0.08944 0.5100n 0.20024 0.9000n 0.20024 0.9100n 0.23123 1.3000n 0.23123 1.3100n 0.26702 1.7000n 0.26702 1.7100n 0.30835 2.1000n 0.30835 2.1100n 0.35608 2.5000n 0.35608 2.5100n 0.41119 2.9000n 0.41119 2.9100n 0.47484 3.3000n 0.47484 3.3100n 0.54833 3.7000n 0.54833 3.7100n 0.63321 4.1000n 0.63321)
 * The frequency reaches the B-source through a node, in GHz, because ngspice misreads
 * brace expressions inside a B-source.
 vfrequency frequency 0 {freq/1e9}

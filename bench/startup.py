@@ -36,6 +36,7 @@ class Response:
     pair_peak: float
     reference_step: float
     step_time: float
+    unmeasured: str = ""
 
     @property
     def ratio(self):
@@ -93,6 +94,14 @@ def response(time, pair, reference):
                                f"{WINDOW * 1e6:g} us before the step, so it has not settled")
 
     # take the final value and the peak after it
+    try:
+        return step_response(time, pair, reference, step_time, stop, pair_before, reference_before)
+    except MeasurementError as error:
+        return Response(float(np.mean(pair_before)), float(reference_before), np.nan, np.nan, np.nan, float(step_time), str(error))
+
+
+def step_response(time, pair, reference, step_time, stop, pair_before, reference_before):
+    """The response to the reference step, from the currents before it."""
     pair_final = window(time, pair, time[-1] - FINAL_WINDOW, time[-1])
     reference_after = np.mean(window(time, reference, time[-1] - FINAL_WINDOW, time[-1]))
     rise = np.mean(pair_final) - np.mean(pair_before)
@@ -134,7 +143,10 @@ def main():
                      f"{100 * result.reference_step:.3g}% step at {result.step_time * 1e6:.6g} us, "
                      f"peak {result.pair_peak * 1e3:.4g} mA")
         figures.show("bias_ratio", result.ratio)
-        figures.show("bias_overshoot_pct", result.overshoot_pct)
+        if result.unmeasured:
+            figures.omit(["bias_overshoot_pct"], f"{order.replace('_', ' ')} order: {result.unmeasured}")
+        else:
+            figures.show("bias_overshoot_pct", result.overshoot_pct)
 
 
 if __name__ == "__main__":

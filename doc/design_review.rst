@@ -38,17 +38,17 @@ First review
    * - R5
      - serious
      - The detector's tied collectors sat on a pmos diode carrying only leakage, so detector HBTs saw 2.2 to 2.4 V in normal mode.
-     - Detector and replica are cascoded by npn13G2 devices whose bases stay biased in both modes.
+     - Detector and replica are cascoded by npn13G2 devices whose bases sit about 1 V below VCC in both modes, from a pmos diode chain that runs whatever EN does. No detector HBT sees more than 1.3 V.
      - row vce_stress over every HBT, in all three passes of the compression bench
    * - R6
      - serious
      - A detector biased from a VCC divider moves DET by about 6.5 dB over the supply range.
-     - The detector is biased from IDET, a copy of IREF, through a diode-connected unit npn13G2.
+     - The detector is biased from IDET, a 50 uA copy of IREF, through a diode of eight npn13G2 units, so DET tracks IREF times an rppd.
      - row det_error at 2.375, 2.5 and 2.625 V
    * - R7
      - serious
      - With two HBT instances a side the kit's per-instance mismatch gives about 47% sigma of DET error at -8 dBm.
-     - Each detector and replica device is 16 separate unit instances, and the taps are about 1/2.
+     - Each detector and replica device is 16 separate, interleaved unit instances, and the taps are 0.51. The taps then load each collector by about 40 fF.
      - row det_error_mismatch (30 seeds at typical)
    * - R8
      - serious
@@ -156,10 +156,10 @@ Second review
    * - S3
      - serious
      - DET could clip where the linearizer acts, so toggling PUMP_EN near compression would change nothing on the tester.
-     - The det bench toggles PUMP_EN at a fixed input near the pump-off IP1dB and compares the change of DET, through the curve, with the change of output power.
-     - det bench (det_pump_db, det_pump_error_db)
+     - The det bench toggles PUMP_EN at -11 dBm input, near the pump-off IP1dB at typical, and compares the change of DET, read through the curve, with the change of output power. DET is unclipped there (about 0.6 V of 1.1 V at typical). Because the linearizer is still weak, the output moves by only 0.03 to 0.06 dB, so the case is exercised but not yet shown with a working pump.
+     - det bench; row det_pump
    * - S4
      - minor
      - The fixed curve and its check shared a short transient, so a slow DET filter would cancel between them while a tester reads settled DC.
-     - The fixed curve is taken from settled levels, and the det bench holds its lowest and highest levels ten times longer and reports the change.
-     - det bench (det_settle_db)
+     - The DET filter's time constant is 71 ps. The fixed curve is taken from settled levels, and the det bench holds its lowest and highest levels ten times longer and reports the change, 0.04 to 0.06 dB.
+     - det bench; row det_settle

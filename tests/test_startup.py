@@ -71,3 +71,10 @@ def test_missing_order_exits_non_zero(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
     assert done.returncode == 1
     assert "vddl_first.raw" in done.stderr
+
+
+def test_weak_step_response_still_gives_the_ratio():
+    time, pair, reference = currents(pair_start=30e-3, ratio_after=1.02)
+    result = startup.response(time, pair, reference)
+    assert result.ratio == pytest.approx(1.25, rel=1e-6)
+    assert "less than half of that step" in result.unmeasured
