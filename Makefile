@@ -12,7 +12,8 @@ BENCHES := compression smallsig det startup pump modes band
 
 # typical-corner chain and its results table
 main: venv
-	signoff sim signoff/eurypa.toml $(BENCHES) --corner tt --samples 0 --out build/main
+	signoff sim signoff/eurypa.toml $(BENCHES) --corner tt --samples 0 --out build/main || \
+	  echo "signoff sim reports missed or unmeasured rows; the table says which"
 	@cat build/main/spec/table.md
 
 # everything that CI runs

@@ -18,7 +18,7 @@ First review
    * - R1
      - serious
      - In class A near IP1dB the two collector currents sum to a constant at 2f0, so E moves only by the common-mode Vbe (about 10 mV) and the varactors see too little pump for 1 dB of IP1dB.
-     - The bases are fed through 1 kohm of rppd and a series-only input match, so they float in common mode at 2f0, and the pump at E and P is measured against drive before sizing. Open: the pump at P reaches about 40 mV at IP1dB against the 300 mV that an ideal pump needs (design note on the linearizer attempts).
+     - The bases are fed through 1 kohm of rppd and a series-only input match, so they float in common mode at 2f0, and the pump at E and P is measured against drive before sizing. Open: the pump at P reaches about 46 mV at IP1dB at typical, where an ideal pump needs about 300 mV for 1.85 dB (design note on the linearizer attempts).
      - pump bench (pump_e_mv, pump_p_mv and the table against drive); row ip1db_delta
    * - R2
      - serious
@@ -28,7 +28,7 @@ First review
    * - R3
      - serious
      - With the bases held in common mode, E shows a few ohms at 120 GHz and a switch across the tank cuts the pump by about 1 dB.
-     - Confirmed by simulation (10 ohm at E, 2.5 dB of cut). The switch was moved to P, behind a 1 pF DC block, where the impedance is higher. Open: the cut is about 9 dB against 20 dB.
+     - Confirmed by simulation (10 ohm at E, 2.5 dB of cut). The switch was moved to P, behind a 1 pF DC block, where the impedance is higher. Open: the cut is 7.1 to 10.6 dB over the corners against 20 dB, because the varactors make much of the 2f0 at P themselves.
      - pump bench (pump_cut_db); row pump_cut
    * - R4
      - serious

@@ -2,26 +2,64 @@
 
 eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It sits between the upconversion mixer and the power amplifier of one element of a 57 to 64 GHz beamforming transmitter. A cascode npn13G2 pair with 16 unit transistors a side drives the PA input, and a self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A beta-compensated bias mirror sets the pair current from the chip's reference, and a squaring detector gives a DC voltage, DET, with which a production tester judges output power without mm-wave instruments. Three logic pins select the modes.
 
-Every block is a transistor-level SPICE subcircuit on the kit's devices and is simulated in ngspice. The core is not drawn yet, so every figure below is from the schematic.
+Every block is a transistor-level SPICE subcircuit on the kit's devices and is simulated in ngspice.
 
 ## Block diagram
 
 ```
-                         VCC ── load coils ──┐                       VCC
- INP/INN ── 2 pF ── 12 pH ── B ─[ Q1/Q2 + Q3/Q4 cascode ]─ C ─┬─ 1.7 pF ── 102 pH ── OUTP/OUTN
-            VB ── 1 kohm ──┘        │ E                   │   ├─ 380 fF ── varactors ── P
-                                    ├─ Lf ∥ Cf ── RE ∥ CE │   └─ taps ── detector ── DET
-                                    │  (Lf is the primary │
-                                    │   of the pump       │       P ── 1 pF ── pump switch ── VSS
-                                    │   transformer)      │                    ▲ PUMP_OFF
-                                    └── 6 pH secondary ── P
-   IREF ── bias mirror ── VB, VCAS, VVAR, VP, IDET
-   EN, PUMP_EN, TEST ── control logic (VDDL) ── BIAS_EN, PUMP_OFF, DET_EN, DET_OFF
+ INP/INN ── 2 pF ── 12 pH ──┬─ B ─[ Q1/Q2 + Q3/Q4 cascode ]─ C ─┬─ 1.7 pF ── 102 pH ── OUTP/OUTN
+        VB ── 1 kohm rppd ──┘               │ E                 ├─ 91 pH load coil ── VCC
+                                            │                   ├─ 380 fF ── varactor gates
+                                            │                   └─ 80 fF taps ── detector ── DET
+                     Lf ∥ Cf ── RE ∥ CE ────┤
+                     Lf coupled to a 6 pH secondary ── P (varactor sources and drains)
+                     P ── 1 pF ── pump switch ── VSS, closed by PUMP_OFF
+ IREF ── bias mirror ── VB, VCAS, VVAR, VP, IDET
+ EN, PUMP_EN, TEST ── control logic on VDDL ── BIAS_EN, PUMP_OFF, DET_EN, DET_OFF
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic; no layout is drawn yet and the model is not built. The typical column comes from `make main` (tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V). The worst column comes from `make test`, whose `signoff run` covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples of DET at typical.
+
+| row | limit | typical | worst, where | status |
+|---|---|---|---|---|
+| gain at 60 GHz, -20 dBm in, pump on | at least 6 dB | 15.85 dB | 11.89 dB, ss_hot | met |
+| least gain, 57 to 64 GHz | at least 6 dB | 15.30 dB | 10.73 dB, ss_hot | met |
+| OP1dB at 60 GHz | at least 2 dBm | 4.74 dBm | 4.07 dBm, ss_hot | met |
+| OP1dB, stretch | at least 4 dBm | 4.74 dBm | | met at typical |
+| IP1dB, pump on minus pump off | at least 1 dB | 0.22 dB | 0.17 dB, ff_cold | open |
+| AM-PM up to IP1dB | at most 8 deg | 0.75 deg | 1.42 deg, ss_hot | met |
+| DET against the fixed curve, -8 to +2 dBm out | at most 2 dB | 0.10 dB | 0.77 dB, ff_cold, 2.375 V | met |
+| the same, 30 mismatch samples | at most 2 dB | | 1.01 dB, sample 26 | met |
+| Rollett K, differential, 1 to 120 GHz | above 1 | 2.46 | 1.88, ff_cold | met |
+| Rollett K, common mode, 1 to 120 GHz | above 1 | 1.41 | 1.24, ff_cold | met |
+| DC power, normal mode | at most 100 mW | 66.5 mW | | met (typical only) |
+| largest HBT Vce up to OP1dB, 2.625 V | at most 1.6 V | 1.37 V | 1.48 V, ss_hot | met |
+| largest sg13_lv voltage up to OP1dB, 2.625 V, 1.26 V | at most 1.32 V | 1.28 V | 1.28 V, ss_cold | met |
+| pair current after the supply ramps, over design | 0.8 to 1.2 | 1.005 | 1.012, ss_cold | met |
+| overshoot after a 10% step of IREF | at most 20% | 0% | 0%, ss_cold | met |
+| model OP1dB against the transistors | at most 1 dB | | | not built |
+
+The project adds rows of its own, from the design review:
+
+| row | limit | typical | worst, where | status |
+|---|---|---|---|---|
+| pump cut at P by PUMP_EN | at least 20 dB | 9.1 dB | 7.1 dB, ss_hot | open |
+| mu, both modes, both pump states, 1 to 200 GHz | above 1 | 1.021 | 1.019, ff_cold | met |
+| IP1dB difference at 57 and 64 GHz | at least 1 dB | 0.08 and 0.23 dB | 0.01 dB, ff_cold, 57 GHz | open |
+| AM-PM at 57 and 64 GHz | at most 8 deg | 0.41 and 1.25 deg | 1.47 deg, ss_hot, 64 GHz | met |
+| idle current, EN low, 2.625 V | at most 20 uA | 16.3 uA | 18.3 uA, ff_cold | met |
+| largest sg13_lv voltage, EN low | at most 1.32 V | 1.26 V | 1.26 V | met |
+| recovery after EN, PUMP_EN or TEST changes | at most 500 ns | 102 ns | 119 ns, ss_cold | met |
+| DET change with ten times longer holds | at most 0.1 dB | 0.057 dB | 0.057 dB, tt | met |
+| DET against output when PUMP_EN toggles | at most 0.25 dB | 0.17 dB | 0.20 dB, ff_cold | met |
+
+At +4 dBm of input the largest Vce is 1.70 V at typical (`make main`, compression, overdrive pass), which the datasheet will give with the absolute maximum input.
+
+![Gain and AM-PM against input power at typical](doc/compression.png)
+
+The plot is drawn by `make plots` from the typical compression run of `make main`. The linearizer moves IP1dB by only about 0.2 dB. Its three attempts and the bound that an ideal pump gives are in `doc/notes/linearizer-attempts.md`.
 
 ## Ports
 
@@ -56,6 +94,8 @@ Run the typical-corner chain and print its results table:
 Run the tests and the whole sign-off, as CI does:
 
     make test
+
+The DET fixed curve in `data/det_curve.csv` was made once by `make det-curve` from a typical schematic run, and the benches only read it. `make plots` redraws the PNG plots in `doc/` from the last `make main`.
 
 `make test` runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` at every corner, with the mismatch samples and the planted faults, and prints `signoff/pending`. One bench at one corner runs with `make compression CORNER=ss_hot` (also `smallsig`, `det`, `startup`, `pump`, `modes` and `band`).
 
