@@ -22,10 +22,9 @@ ren en_drive en 1k
 rpump pump_drive pump_en 1k
 rtest test_drive test 1k
 
-* 100 ohm differential source behind the balun
-* Level 0 is -20 dBm, then nine levels 1 dB apart from -13.5 to -5.5 dBm, 0.4 ns each.
+* 100 ohm differential source behind the balun, stepped through the levels
 * The overdrive pass holds +4 dBm for 0.4 ns instead.
-venv env 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 0.08944 0.5000n 0.08944 0.5100n 0.18904 0.9000n 0.18904 0.9100n 0.21210 1.3000n 0.21210 1.3100n 0.23798 1.7000n 0.23798 1.7100n 0.26702 2.1000n 0.26702 2.1100n 0.29960 2.5000n 0.29960 2.5100n 0.33616 2.9000n 0.33616 2.9100n 0.37718 3.3000n 0.37718 3.3100n 0.42320 3.7000n 0.42320 3.7100n 0.47484 4.1000n 0.47484)
+.include levels.sp
 venv_over env_over 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 1.41757 0.5000n 1.41757)
 * The pass is picked through a node, because ngspice misreads brace expressions
 * next to node voltages in a B-source.

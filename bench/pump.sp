@@ -22,7 +22,7 @@ rpump pump_drive pump_en 1k
 rtest test 0 1k
 
 * 100 ohm differential source behind the balun, the compression bench's levels
-venv env 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 0.08944 0.5000n 0.08944 0.5100n 0.18904 0.9000n 0.18904 0.9100n 0.21210 1.3000n 0.21210 1.3100n 0.23798 1.7000n 0.23798 1.7100n 0.26702 2.1000n 0.26702 2.1100n 0.29960 2.5000n 0.29960 2.5100n 0.33616 2.9000n 0.33616 2.9100n 0.37718 3.3000n 0.37718 3.3100n 0.42320 3.7000n 0.42320 3.7100n 0.47484 4.1000n 0.47484)
+.include levels.sp
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 rsrcp srcp balp 50
