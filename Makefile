@@ -6,9 +6,10 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
 CORNER ?= tt
+CELLS ?=
 BENCHES := compression smallsig det startup pump modes band
 
-.PHONY: main test venv pytest signoff pending det-curve plots clean $(BENCHES)
+.PHONY: main test venv pytest layout signoff pending det-curve plots clean $(BENCHES)
 
 # typical-corner chain and its results table
 main: venv
@@ -17,7 +18,7 @@ main: venv
 	@cat build/main/spec/table.md
 
 # everything that CI runs
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 venv: .venv/installed
 
@@ -29,7 +30,11 @@ venv: .venv/installed
 pytest: venv
 	python3 -m pytest -q
 
-signoff: venv
+# the drawn core cells, into build/layout: make layout CELLS=eurypa_pair,eurypa_varactor
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -r layout/core.py
+
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -1,6 +1,6 @@
 * eurypa squaring detector
 
-.subckt eurypa_detector CP CN DET DET_EN DET_OFF IDET VCC VSS
+.subckt eurypa_detector CP CN DET DET_OFF IDET VCC VSS
 
 * collector taps
 * 80 fF into the 78 fF of a detector base and its feed makes a tap of 1/2, which loads each
@@ -148,7 +148,6 @@ xrl DET VSS VSS rppd w=2u l=30u
 
 * normal mode
 * DET_OFF shorts the reference, which turns every current here off, and holds DET at VSS.
-* DET_EN is not needed, as both switches are nmos.
 * 2u/0.45u pulls IDET to 0.16 V with 50 uA in it and 1.14 V on its gate
 xmoff IDET DET_OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * DET carries no current once the reference is off, so 1u/0.45u only has to empty the node
@@ -166,6 +165,5 @@ cw_xb XB VSS 4f
 cw_idet IDET VSS 5f
 cw_vcas VCAS VSS 3f
 cw_det DET VSS 10f
-cw_deten DET_EN VSS 2f
 cw_detoff DET_OFF VSS 3f
 .ends eurypa_detector

@@ -3,7 +3,7 @@
 .subckt eurypa INP INN OUTP OUTN DET IREF EN PUMP_EN TEST VCC VDDL VSS
 
 * control and bias
-xctrl EN PUMP_EN TEST BIAS_EN PUMP_OFF DET_EN DET_OFF VDDL VSS eurypa_ctrl
+xctrl EN PUMP_EN TEST BIAS_EN PUMP_OFF DET_OFF VDDL VSS eurypa_ctrl
 xbias IREF BIAS_EN VB VCAS VVAR VP IDET VCC VSS eurypa_bias
 
 * input match
@@ -19,10 +19,10 @@ xrbn VB BN VSS rppd w=0.5u l=1.8u
 
 * core
 xpair BP BN CPI CNI VCAS EI VSS eurypa_pair
-xpn EN1 P VP VSS eurypa_pump_network
+xpn ETANK P VP VSS eurypa_pump_network
 xsw PV PUMP_OFF VSS eurypa_pump_switch
 xvar CPV CNV PV VVAR VSS eurypa_varactor
-xdet CPD CND DET DET_EN DET_OFF IDET VCC VSS eurypa_detector
+xdet CPD CND DET DET_OFF IDET VCC VSS eurypa_detector
 
 * collector loads and output match
 * Lc resonates the collector node; Cout and Lo with the PA's pad capacitance bring 50 ohm down to
@@ -41,8 +41,8 @@ xdcl VDDL VSS cap_cmim w=20u l=20u
 * estimated wires between cells, 20 to 40 um of top metal
 * emitter bus to the tank, 40 um
 lw_e EI EW 15p
-rw_e EW EN1 0.2
-cw_e EN1 VSS 4f
+rw_e EW ETANK 0.2
+cw_e ETANK VSS 4f
 * pump node to the varactors and the switch, 30 um
 lw_p P PW 15p
 rw_p PW PV 0.3
