@@ -7,9 +7,13 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CORNER ?= tt
 CELLS ?=
-BENCHES := compression smallsig det startup pump modes band
+JOBS ?= 2
+CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+PUMP_VOLTS ?= 0.3
+PUMP_PHASES ?= 0,45,90,135,180,225,270,315
+BENCHES := compression smallsig det det_hold bias startup pump modes idle band
 
-.PHONY: main test venv pytest layout signoff pending det-curve plots clean $(BENCHES)
+.PHONY: main test venv pytest layout signoff pending det-curve plots crossings linearizer-sources ideal-pump clean $(BENCHES)
 
 # typical-corner chain and its results table
 main: venv
@@ -52,6 +56,22 @@ $(BENCHES): venv
 # DET fixed curve, made once from a typical schematic run and committed
 det-curve: venv
 	python3 -m bench.det_curve
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
+crossings: venv
+	signoff sim bench/crossings.toml smallsig compression pump bias startup det idle modes --corner $(CROSSINGS) \
+	  --samples 0 --schematic -j $(JOBS) --out build/crossings || \
+	  echo "signoff sim reports missed or unmeasured rows; the table says which"
+	@cat build/crossings/spec/table.md
+
+# the linearizer's 2f0 sources at typical, outside CI
+linearizer-sources: venv
+	signoff sim bench/linearizer/linearizer.toml sources --corner tt --at pump_en=1,0 -j $(JOBS) --out build/linearizer-sources
+
+# the ideal-pump bound of the linearizer at typical, outside CI: make ideal-pump PUMP_VOLTS=0.1,0.2 PUMP_PHASES=90
+ideal-pump: venv
+	signoff sim bench/linearizer/linearizer.toml ideal_pump --corner tt --at pump_volts=$(PUMP_VOLTS) \
+	  --at pump_phase=$(PUMP_PHASES) -j $(JOBS) --out build/ideal-pump
 
 # datasheet plots from the last main run
 plots: venv

@@ -21,13 +21,7 @@ LEVEL_TIME = 0.6e-9
 ANALYSED_TIME = 0.15e-9
 PRE_LEVEL_DBM = -27.0
 LEVELS_DBM = np.arange(-26.0, -9.0)
-LONG_HOLD = 10
-PUMP_LEVEL_DBM = -11.0
-PUMP_SETTLE = 1.0e-9
-PUMP_HOLD = 1.5e-9
 DRIVE_TOLERANCE_DB = 0.05
-
-PUMP_STATES = ("pump on before", "pump off", "pump on")
 
 
 @dataclass(frozen=True)
@@ -44,10 +38,11 @@ def timeline():
     """Every reading in the order of the run: name, available power and end of its analysed window."""
     segments = [("pre-level", PRE_LEVEL_DBM, LEVEL_TIME)]
     segments += [(f"level {index}", power, LEVEL_TIME) for index, power in enumerate(LEVELS_DBM)]
-    segments += [("highest level held", LEVELS_DBM[-1], (LONG_HOLD - 1) * LEVEL_TIME)]
-    segments += [(state, PUMP_LEVEL_DBM, hold) for state, hold in zip(PUMP_STATES, (PUMP_SETTLE, PUMP_HOLD, PUMP_HOLD))]
-    segments += [("lowest level held", LEVELS_DBM[0], LONG_HOLD * LEVEL_TIME)]
+    return readings_of(segments)
 
+
+def readings_of(segments):
+    """Readings of (name, available power, hold) segments that follow each other from FIRST."""
     readings, stop = [], FIRST
     for name, power, hold in segments:
         stop += hold
@@ -79,27 +74,6 @@ def det_at(output_dbm, det_v, power_dbm):
     return float(PchipInterpolator(output_dbm, det_v)(power_dbm))
 
 
-def reported_change_db(curve, det_from, det_to):
-    """Change of output power that the curve reports between two DET readings.
-
-    Within the curve this is the difference of its powers. A reading outside it is taken
-    through the curve's slope, in dB per neper of DET, at the nearer end.
-    """
-    inside = curve.det_v[0] <= min(det_from, det_to) and max(det_from, det_to) <= curve.det_v[-1]
-    if inside:
-        return float(curve.power_dbm(det_to) - curve.power_dbm(det_from))
-    return slope_db(curve, np.sqrt(det_from * det_to)) * np.log(det_to / det_from)
-
-
-def slope_db(curve, det_v):
-    """Local slope of the curve, in dB of output power per neper of DET, clamped to its ends."""
-    if not det_v > 0:
-        raise MeasurementError(f"DET of {det_v:.4g} V has no logarithm")
-    log_det = np.log(curve.det_v)
-    slope = PchipInterpolator(log_det, curve.pout_dbm).derivative()
-    return float(slope(np.clip(np.log(det_v), log_det[0], log_det[-1])))
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder:
@@ -120,26 +94,6 @@ def main():
     figures.show("det_low_v", det_at(output_dbm, det_v, det.WINDOW_DBM[0]))
     figures.show("det_high_v", det_at(output_dbm, det_v, det.WINDOW_DBM[1]))
     figures.note(f"gain at the lowest level {staircase[0].output_dbm - staircase[0].input_dbm:.3f} dB")
-
-    # compare normal and long holds of the end levels
-    settle = []
-    for short, long in ((staircase[0], readings["lowest level held"]), (staircase[-1], readings["highest level held"])):
-        change = abs(slope_db(curve, long.det_v) * np.log(short.det_v / long.det_v))
-        figures.note(f"{short.name} ({short.drive_dbm:g} dBm in): DET {short.det_v * 1e3:.2f} mV after one level, "
-                     f"{long.det_v * 1e3:.2f} mV after {LONG_HOLD}, {change:.3f} dB")
-        settle.append(change)
-    figures.show("det_settle_db", max(settle))
-
-    # compare the pump states
-    before, off, on = (readings[state] for state in PUMP_STATES)
-    figures.note(f"at {PUMP_LEVEL_DBM:g} dBm in, pump on {on.output_dbm:.3f} dBm and DET {on.det_v * 1e3:.2f} mV, "
-                 f"pump off {off.output_dbm:.3f} dBm and DET {off.det_v * 1e3:.2f} mV, "
-                 f"before the toggle {before.output_dbm:.3f} dBm and DET {before.det_v * 1e3:.2f} mV")
-    pump_db = on.output_dbm - off.output_dbm
-    reported_db = reported_change_db(curve, off.det_v, on.det_v)
-    figures.note(f"switching the pump on changes the output by {pump_db:+.3f} dB and DET reports {reported_db:+.3f} dB")
-    figures.show("det_pump_db", pump_db)
-    figures.show("det_pump_error_db", abs(reported_db - pump_db))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.compression import FREQUENCY, environment
-from eurypa import figures, netlist, rawfile, settling, stress, tone
+from eurypa import figures, rawfile, settling, tone
 
 CURRENT_TOLERANCE = 0.02
 EMITTER_TOLERANCE = 5e-3
@@ -52,11 +52,10 @@ def recoveries(plot, pins, driven):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    vcc, vddl = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDL"))
+    vddl = float(environment("SIGNOFF_VDDL"))
     steps = rawfile.read_plot(folder / "steps.raw", "time")
     wake = rawfile.read_plot(folder / "wake.raw", "time")
     sleep = rawfile.read_plot(folder / "sleep.raw", "time")
-    idle = rawfile.read_plot(folder / "idle.raw", "time")
 
     # recover from each mode change
     found = recoveries(steps, ["pump_en", "test"], driven=True) + recoveries(wake, ["en"], driven=False)
@@ -68,22 +67,6 @@ def main():
     time, current = sleep["time"], sleep["i(l.xdut.xpn.lf)"]
     edge = settling.crossing(time, sleep.voltage("en"), vddl / 2)
     figures.show("en_off_ns", 1e9 * (settling.crossing(time, current, 0.01 * current[0], after=edge) - edge))
-
-    # idle current and device voltages with EN low
-    time = idle["time"]
-    window = (time[-1] - 1e-9, time[-1])
-    supply = -tone.average(time, idle["i(vvcc)"], FREQUENCY, *window)
-    logic = -tone.average(time, idle["i(vvddl)"], FREQUENCY, *window)
-    figures.show("idle_ma", 1e3 * (supply + logic))
-    figures.note(f"idle VCC power {1e3 * vcc * supply:.4g} mW, VDDL power {1e3 * vddl * logic:.4g} mW")
-    lv_devices = netlist.find_devices(folder / "run.sp", netlist.LV_MODELS)
-    hbts = netlist.find_devices(folder / "run.sp", ["npn13g2"])
-    peak = stress.largest_terminal_voltage(idle, lv_devices, [window])
-    figures.show("vlv_idle_v", peak.volts)
-    figures.note(f"vlv_idle_v on {peak.device} ({'-'.join(peak.terminals)})")
-    peak = stress.largest_vce(idle, hbts, [window])
-    figures.show("vce_idle_v", peak.volts)
-    figures.note(f"vce_idle_v on {peak.device}")
 
 
 if __name__ == "__main__":

@@ -1,26 +1,16 @@
 eurypa small-signal gain and stability
 
-.include ../ip/eurypa.sp
-.include ../ip/pump_network.sp
-.include ../ip/coil.sp
-.include ../ip/ctrl.sp
-.include parts.sp
+* The pins are wired here rather than by the fixture, because the S-parameter ports and
+* the bench's own source and load take turns at them.
+.include supplies.sp
 
-.param vdd=2.5 vddl=1.2
 .param pump_en=1
 .param bench_ohm=1m port_ohm=1g
 
-* supplies and reference
-vvcc vcc 0 {vdd}
-vvddl vddl 0 {vddl}
-xref iref vcc 0 eurypa_ref_sink
-
-* logic pins, held through 1 kohm
+* logic pins
 ven en_drive 0 {vddl}
 vpump pump_drive 0 {vddl*pump_en}
-ren en_drive en 1k
-rpump pump_drive pump_en 1k
-rtest test 0 1k
+vtest test_drive 0 0
 
 * bench source and load for the transducer gain
 vsrcp srcp 0 dc 0 ac 0.5

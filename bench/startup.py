@@ -10,6 +10,7 @@ from eurypa import figures, rawfile
 from eurypa.errors import MeasurementError
 
 ORDERS = ("together", "vcc_first", "vddl_first")
+STEP_RUN = "step"
 PAIR = "i(l.xdut.xpn.lf)"
 REFERENCE = "i(vsense)"
 
@@ -120,7 +121,33 @@ def step_response(time, pair, reference, step_time, stop, pair_before, reference
                     float(peak), float(reference_step), float(step_time))
 
 
-def measure(path):
+def settled_ratio(time, pair, reference):
+    """Pair current over its design value, averaged over the last WINDOW of a ramp run."""
+    time, pair, reference = (np.asarray(vector, dtype=float) for vector in (time, pair, reference))
+    if not (time.ndim == 1 and time.shape == pair.shape == reference.shape and len(time) > 2):
+        raise MeasurementError(f"time, pair and reference currents must be vectors of one length, not "
+                               f"{time.shape}, {pair.shape} and {reference.shape}")
+    if not (np.all(np.isfinite(pair)) and np.all(np.isfinite(reference))):
+        raise MeasurementError("a pair or reference current is not a finite number")
+    pair_end = window(time, pair, time[-1] - WINDOW, time[-1])
+    reference_end = np.mean(window(time, reference, time[-1] - WINDOW, time[-1]))
+    if reference_end < 0.5 * DESIGN_REFERENCE:
+        raise MeasurementError(f"the reference current is {reference_end * 1e6:.4g} uA at the end, "
+                               f"so the supplies have not come up")
+    if np.mean(pair_end) < 0.1 * DESIGN_CURRENT:
+        raise MeasurementError(f"the pair current is {np.mean(pair_end) * 1e3:.4g} mA at the end, so the bias has not started")
+    if np.ptp(pair_end) > SETTLED_BEFORE * np.mean(pair_end):
+        raise MeasurementError(f"the pair current moves by {np.ptp(pair_end) * 1e3:.4g} mA in the last "
+                               f"{WINDOW * 1e6:g} us, so it has not settled")
+    return float(np.mean(pair_end) / (DESIGN_CURRENT * reference_end / DESIGN_REFERENCE)), float(reference_end)
+
+
+def measure_ramp(path):
+    plot = rawfile.read_plot(path, "time")
+    return settled_ratio(plot["time"], plot[PAIR], plot[REFERENCE])
+
+
+def measure_step(path):
     plot = rawfile.read_plot(path, "time")
     return response(plot["time"], plot[PAIR], plot[REFERENCE])
 
@@ -130,24 +157,28 @@ def main():
     if not folder:
         raise MeasurementError("the environment variable SIGNOFF_DIR is not set")
 
-    # measure every order before printing
-    responses = []
+    # measure every run before printing
+    ratios = []
     for order in ORDERS:
         figures.note(f"reading the {order.replace('_', ' ')} order")
-        responses.append((order, measure(Path(folder) / f"{order}.raw")))
+        ratios.append((order, *measure_ramp(Path(folder) / f"{order}.raw")))
+    figures.note("reading the reference step")
+    step = measure_step(Path(folder) / f"{STEP_RUN}.raw")
 
-    # print the figures of each order
-    for order, result in responses:
-        figures.note(f"{order.replace('_', ' ')}: pair current {result.pair_before * 1e3:.4g} mA at IREF "
-                     f"{result.reference_before * 1e6:.4g} uA, {result.pair_after * 1e3:.4g} mA after a "
-                     f"{100 * result.reference_step:.3g}% step at {result.step_time * 1e6:.6g} us, "
-                     f"peak {result.pair_peak * 1e3:.4g} mA")
-        figures.show("bias_ratio", result.ratio)
-        if result.unmeasured:
-            figures.omit(["bias_overshoot_pct"], f"{order.replace('_', ' ')} order: {result.unmeasured}")
-        else:
-            figures.show("bias_overshoot_pct", result.overshoot_pct)
+    # print the ratio of each order
+    for order, ratio, reference in ratios:
+        figures.note(f"{order.replace('_', ' ')}: pair current {ratio * DESIGN_CURRENT * reference / DESIGN_REFERENCE * 1e3:.4g} mA "
+                     f"at IREF {reference * 1e6:.4g} uA")
+        figures.show("bias_ratio", ratio)
 
+    # print the step response
+    figures.note(f"reference step: pair current {step.pair_before * 1e3:.4g} mA at IREF {step.reference_before * 1e6:.4g} uA, "
+                 f"{step.pair_after * 1e3:.4g} mA after a {100 * step.reference_step:.3g}% step at {step.step_time * 1e6:.6g} us, "
+                 f"peak {step.pair_peak * 1e3:.4g} mA")
+    if step.unmeasured:
+        figures.omit(["bias_overshoot_pct"], f"reference step: {step.unmeasured}")
+    else:
+        figures.show("bias_overshoot_pct", step.overshoot_pct)
 
 if __name__ == "__main__":
     figures.run(main)

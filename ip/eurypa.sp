@@ -27,8 +27,9 @@ xdet CPD CND DET DET_OFF IDET VCC VSS eurypa_detector
 * collector loads and output match
 * Lc resonates the collector node; Cout and Lo with the PA's pad capacitance bring 50 ohm down to
 * about 36 ohm a side at the collector, the load line for 12 mA a side.
-xlcp VCC CP VSS eurypa_coil l=91p f0=60g
-xlcn VCC CN VSS eurypa_coil l=91p f0=60g
+* 78 pH is tuned with the detector taps' 40 fF on each collector, for the most gain at 60 GHz.
+xlcp VCC CP VSS eurypa_coil l=78p f0=60g
+xlcn VCC CN VSS eurypa_coil l=78p f0=60g
 xcop CP OP1 cap_cmim w=34u l=34u
 xcon CN ON1 cap_cmim w=34u l=34u
 xlop OP1 OUTP VSS eurypa_coil l=102p f0=60g

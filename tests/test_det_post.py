@@ -1,4 +1,4 @@
-"""DET bench post script tests"""
+"""DET and DET hold bench post script tests"""
 
 import re
 
@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bench import det as det_post
+from bench import det_hold
 from eurypa import det, rawfile
 from test_post_scripts import uneven_time
 
@@ -18,35 +19,39 @@ def law(output_dbm):
     return 0.1 + 0.4 * 10 ** ((output_dbm - 2) / 10)
 
 
-def synthetic_run(folder, det_offset_db=0.0, pump_step_db=0.3, late_settle_v=0.0):
-    readings = det_post.timeline()
+def synthetic_run(folder, bench=det_post, det_offset_db=0.0, pump_step_db=0.3, late_settle_v=0.0):
+    """A run of a bench's timeline on the synthetic detector, its first level at the lowest drive
+    reading late_settle_v high."""
+    readings = bench.timeline()
     time = uneven_time(readings[-1].stop + 0.05e-9, 3)
-    source = np.zeros_like(time)
-    output = np.zeros_like(time)
-    detector = np.zeros_like(time)
+
+    # step each envelope in a 10 ps ramp after the end of the level before, as the deck's PWL does
+    corners, source, output, detector = [0.0], [0.0], [0.0], [law(-40.0)]
     start = det_post.FIRST
     for reading in readings:
-        inside = (time >= start) & (time <= reading.stop + 1e-13)
         gain = GAIN_DB - (pump_step_db if reading.name == "pump off" else 0.0)
-        amplitude = np.sqrt(8 * 100 * 1e-3 * 10 ** (reading.drive_dbm / 10))
-        source[inside] = amplitude
-        output[inside] = np.sqrt(2 * 100 * 1e-3 * 10 ** ((reading.drive_dbm + gain) / 10))
-        detector[inside] = law(reading.drive_dbm + gain + det_offset_db)
-        if reading.name == "level 0":
-            detector[inside] += late_settle_v
+        level = law(reading.drive_dbm + gain + det_offset_db)
+        if reading.name in ("level 0", "lowest level"):
+            level += late_settle_v
+        corners += [start + 10e-12, reading.stop]
+        source += [np.sqrt(8 * 100 * 1e-3 * 10 ** (reading.drive_dbm / 10))] * 2
+        output += [np.sqrt(2 * 100 * 1e-3 * 10 ** ((reading.drive_dbm + gain) / 10))] * 2
+        detector += [level] * 2
         start = reading.stop
+    source, output, detector = (np.interp(time, corners, values) for values in (source, output, detector))
     angle = 2 * np.pi * det_post.FREQUENCY * time
     vectors = {"time": time, "v(srcp)": source / 2 * np.cos(angle), "v(srcn)": -source / 2 * np.cos(angle),
                "v(outp)": output / 2 * np.cos(angle), "v(outn)": -output / 2 * np.cos(angle), "v(det)": detector}
-    rawfile.write(folder / det_post.RAW, [rawfile.Plot("Transient Analysis", vectors)])
+    rawfile.write(folder / bench.RAW, [rawfile.Plot("Transient Analysis", vectors)])
 
 
 @pytest.fixture
 def curve_file(tmp_path, monkeypatch):
-    power = np.linspace(-12, 4, 33)
+    power = np.linspace(-12, 8, 41)
     path = tmp_path / "curve.csv"
     det.write_curve(path, det.Curve(power, law(power)))
     monkeypatch.setattr(det_post, "CURVE", path)
+    monkeypatch.setattr(det_hold, "CURVE", path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return path
 
@@ -62,8 +67,22 @@ def test_detector_on_its_curve(tmp_path, curve_file, capsys):
     assert found["det_error_db"] == pytest.approx(0.0, abs=0.01)
     assert found["det_low_v"] == pytest.approx(law(-8), rel=1e-3)
     assert found["det_high_v"] == pytest.approx(law(2), rel=1e-3)
+
+
+def test_settled_detector_and_a_known_pump_step(tmp_path, curve_file, capsys):
+    synthetic_run(tmp_path, det_hold)
+    det_hold.main()
+    found = figures_of(capsys.readouterr().out)
     assert found["det_settle_db"] == pytest.approx(0.0, abs=0.01)
     assert found["det_pump_db"] == pytest.approx(0.3, abs=0.01)
+    assert found["det_pump_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_pump_step_of_the_other_sign(tmp_path, curve_file, capsys):
+    synthetic_run(tmp_path, det_hold, pump_step_db=-0.5)
+    det_hold.main()
+    found = figures_of(capsys.readouterr().out)
+    assert found["det_pump_db"] == pytest.approx(-0.5, abs=0.01)
     assert found["det_pump_error_db"] == pytest.approx(0.0, abs=0.01)
 
 
@@ -74,8 +93,8 @@ def test_detector_reading_high_by_a_known_offset(tmp_path, curve_file, capsys):
 
 
 def test_unsettled_lowest_level_is_seen(tmp_path, curve_file, capsys):
-    synthetic_run(tmp_path, late_settle_v=0.01)
-    det_post.main()
+    synthetic_run(tmp_path, det_hold, late_settle_v=0.01)
+    det_hold.main()
     found = figures_of(capsys.readouterr().out)
     # the curve's slope in dB per neper of DET is 10 / ln 10 * DET / (DET - 0.1)
     held = law(-26 + GAIN_DB)
@@ -91,3 +110,9 @@ def test_drive_that_disagrees_with_the_timeline_raises(tmp_path, curve_file):
     rawfile.write(tmp_path / det_post.RAW, [rawfile.Plot("Transient Analysis", vectors)])
     with pytest.raises(ValueError, match="disagree"):
         det_post.main()
+
+
+def test_missing_hold_run_fails(tmp_path, curve_file):
+    synthetic_run(tmp_path)
+    with pytest.raises(ValueError, match="det_hold.raw"):
+        det_hold.main()

@@ -32,6 +32,13 @@ def currents(pair_start=24e-3, reference=100e-6, overshoot=0.1, ratio_after=1.1)
     return time, pair, reference_current
 
 
+def ramp(pair_end=24e-3, reference=100e-6, ripple=0.0):
+    """A pair current that rises with the supplies and settles, with ripple of a given share."""
+    time = np.linspace(0, 206e-6, 20001)
+    pair = pair_end * np.clip(time / 101e-6, 0, 1) * (1 + ripple * np.sin(2 * np.pi * time / 0.3e-6))
+    return time, pair, np.full_like(time, reference)
+
+
 def test_ratio_and_overshoot_of_a_known_response():
     result = startup.response(*currents(pair_start=26.4e-3, overshoot=0.15))
     assert result.ratio == pytest.approx(1.1, rel=1e-6)
@@ -63,7 +70,7 @@ def test_missing_step_raises():
 
 
 def test_missing_order_exits_non_zero(tmp_path):
-    time, pair, reference = currents()
+    time, pair, reference = ramp()
     for order in startup.ORDERS[:2]:
         rawfile.write(tmp_path / f"{order}.raw", [rawfile.Plot("Transient Analysis",
                                                                {"time": time, startup.PAIR: pair, startup.REFERENCE: reference})])
@@ -78,3 +85,50 @@ def test_weak_step_response_still_gives_the_ratio():
     result = startup.response(time, pair, reference)
     assert result.ratio == pytest.approx(1.25, rel=1e-6)
     assert "less than half of that step" in result.unmeasured
+
+
+def test_settled_ratio_of_a_known_ramp():
+    ratio, reference = startup.settled_ratio(*ramp(pair_end=26.4e-3, reference=110e-6))
+    assert ratio == pytest.approx(1.0, rel=1e-6)
+    assert reference == pytest.approx(110e-6)
+    ratio, _ = startup.settled_ratio(*ramp(pair_end=21.6e-3))
+    assert ratio == pytest.approx(0.9, rel=1e-6)
+
+
+def test_unsettled_ramp_raises():
+    with pytest.raises(MeasurementError, match="has not settled"):
+        startup.settled_ratio(*ramp(ripple=0.02))
+
+
+def test_ramp_that_never_started_raises():
+    time, pair, reference = ramp()
+    with pytest.raises(MeasurementError, match="has not started"):
+        startup.settled_ratio(time, pair * 1e-3, reference)
+
+
+def test_missing_step_run_exits_non_zero(tmp_path):
+    for order in startup.ORDERS:
+        time, pair, reference = ramp()
+        rawfile.write(tmp_path / f"{order}.raw", [rawfile.Plot("Transient Analysis",
+                                                               {"time": time, startup.PAIR: pair, startup.REFERENCE: reference})])
+    done = subprocess.run([sys.executable, "-m", "bench.startup"], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
+    assert done.returncode == 1
+    assert "step.raw" in done.stderr
+
+
+def test_whole_run_prints_every_order_and_the_step(tmp_path):
+    for order in startup.ORDERS:
+        time, pair, reference = ramp(pair_end=25.2e-3)
+        rawfile.write(tmp_path / f"{order}.raw", [rawfile.Plot("Transient Analysis",
+                                                               {"time": time, startup.PAIR: pair, startup.REFERENCE: reference})])
+    time, pair, reference = currents(overshoot=0.12)
+    rawfile.write(tmp_path / "step.raw", [rawfile.Plot("Transient Analysis",
+                                                       {"time": time, startup.PAIR: pair, startup.REFERENCE: reference})])
+    done = subprocess.run([sys.executable, "-m", "bench.startup"], cwd=ROOT, capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
+    assert done.returncode == 0, done.stderr
+    ratios = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("bias_ratio")]
+    assert ratios == pytest.approx([1.05] * 3, rel=1e-6)
+    overshoot = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("bias_overshoot_pct")]
+    assert overshoot == pytest.approx([12.0], abs=0.2)

@@ -23,6 +23,8 @@ At the failing time point every HBT of the bias is off, with the reference's Vce
 | backward Euler alone | failed once, with both supplies together at ss, 85 C |
 | backward Euler with pivrel=0.01 | converged in every case tried |
 
-## Caveat
+## Reading the overshoot
 
-Backward Euler damps ringing. On a deliberately underdamped copy of the helper loop (0.94 pF compensation replaced by 1.5 fF and 100 pF added on VB), it read an overshoot of 12.3% where second-order Gear read 15.3%. The loop itself has 74 to 82 degrees of phase margin at the four corners (AC loop gain broken at the reference's base feed), and both methods read an overshoot of 0% on the real design.
+Backward Euler damps ringing, so the three ramp runs give only the bias ratio. The overshoot is read from a fourth run with both supplies already up, where the reference steps by 10% at 1.5 us, with second-order Gear integration and a step limit of 1 ns. The deck sets the option after `reset`, because `reset` restores the deck's own options; set before it, the option was silently undone and the run was still first order.
+
+On a deliberately underdamped copy of the helper loop (the 0.94 pF compensation replaced by 1.5 fF and 100 pF added on VB), schematic, tt, 2.5 V, the step run read 12.8% of overshoot with first-order integration and 15.7% with second-order, which is why the step run is second order. The real design reads 0% with either, and its loop has 74 to 82 degrees of phase margin at the four corners (AC loop gain broken at the reference's base feed).
