@@ -6,71 +6,73 @@
 * where the model's high-injection knee sets in, so the current peaks at OP1dB stay valid
 * Each unit has its own rppd ballast of about 37 ohm (2.3 ohm a side) into E, which
 * shares the current between units and softens the pair's compression.
+* The kit's rules hold an rppd body to 0.5 um or longer (Rppd.e), so the ballast is 5.4u/0.5u,
+* which keeps the 37 ohm of the 4u/0.3u first cut, heads included.
 xq1_1 XP BP EQ1_1 VSS npn13G2 Nx=1
-xrq1_1 EQ1_1 E VSS rppd w=4u l=0.3u
+xrq1_1 EQ1_1 E VSS rppd w=5.4u l=0.5u
 xq1_2 XP BP EQ1_2 VSS npn13G2 Nx=1
-xrq1_2 EQ1_2 E VSS rppd w=4u l=0.3u
+xrq1_2 EQ1_2 E VSS rppd w=5.4u l=0.5u
 xq1_3 XP BP EQ1_3 VSS npn13G2 Nx=1
-xrq1_3 EQ1_3 E VSS rppd w=4u l=0.3u
+xrq1_3 EQ1_3 E VSS rppd w=5.4u l=0.5u
 xq1_4 XP BP EQ1_4 VSS npn13G2 Nx=1
-xrq1_4 EQ1_4 E VSS rppd w=4u l=0.3u
+xrq1_4 EQ1_4 E VSS rppd w=5.4u l=0.5u
 xq1_5 XP BP EQ1_5 VSS npn13G2 Nx=1
-xrq1_5 EQ1_5 E VSS rppd w=4u l=0.3u
+xrq1_5 EQ1_5 E VSS rppd w=5.4u l=0.5u
 xq1_6 XP BP EQ1_6 VSS npn13G2 Nx=1
-xrq1_6 EQ1_6 E VSS rppd w=4u l=0.3u
+xrq1_6 EQ1_6 E VSS rppd w=5.4u l=0.5u
 xq1_7 XP BP EQ1_7 VSS npn13G2 Nx=1
-xrq1_7 EQ1_7 E VSS rppd w=4u l=0.3u
+xrq1_7 EQ1_7 E VSS rppd w=5.4u l=0.5u
 xq1_8 XP BP EQ1_8 VSS npn13G2 Nx=1
-xrq1_8 EQ1_8 E VSS rppd w=4u l=0.3u
+xrq1_8 EQ1_8 E VSS rppd w=5.4u l=0.5u
 xq1_9 XP BP EQ1_9 VSS npn13G2 Nx=1
-xrq1_9 EQ1_9 E VSS rppd w=4u l=0.3u
+xrq1_9 EQ1_9 E VSS rppd w=5.4u l=0.5u
 xq1_10 XP BP EQ1_10 VSS npn13G2 Nx=1
-xrq1_10 EQ1_10 E VSS rppd w=4u l=0.3u
+xrq1_10 EQ1_10 E VSS rppd w=5.4u l=0.5u
 xq1_11 XP BP EQ1_11 VSS npn13G2 Nx=1
-xrq1_11 EQ1_11 E VSS rppd w=4u l=0.3u
+xrq1_11 EQ1_11 E VSS rppd w=5.4u l=0.5u
 xq1_12 XP BP EQ1_12 VSS npn13G2 Nx=1
-xrq1_12 EQ1_12 E VSS rppd w=4u l=0.3u
+xrq1_12 EQ1_12 E VSS rppd w=5.4u l=0.5u
 xq1_13 XP BP EQ1_13 VSS npn13G2 Nx=1
-xrq1_13 EQ1_13 E VSS rppd w=4u l=0.3u
+xrq1_13 EQ1_13 E VSS rppd w=5.4u l=0.5u
 xq1_14 XP BP EQ1_14 VSS npn13G2 Nx=1
-xrq1_14 EQ1_14 E VSS rppd w=4u l=0.3u
+xrq1_14 EQ1_14 E VSS rppd w=5.4u l=0.5u
 xq1_15 XP BP EQ1_15 VSS npn13G2 Nx=1
-xrq1_15 EQ1_15 E VSS rppd w=4u l=0.3u
+xrq1_15 EQ1_15 E VSS rppd w=5.4u l=0.5u
 xq1_16 XP BP EQ1_16 VSS npn13G2 Nx=1
-xrq1_16 EQ1_16 E VSS rppd w=4u l=0.3u
+xrq1_16 EQ1_16 E VSS rppd w=5.4u l=0.5u
 
 xq2_1 XN BN EQ2_1 VSS npn13G2 Nx=1
-xrq2_1 EQ2_1 E VSS rppd w=4u l=0.3u
+xrq2_1 EQ2_1 E VSS rppd w=5.4u l=0.5u
 xq2_2 XN BN EQ2_2 VSS npn13G2 Nx=1
-xrq2_2 EQ2_2 E VSS rppd w=4u l=0.3u
+xrq2_2 EQ2_2 E VSS rppd w=5.4u l=0.5u
 xq2_3 XN BN EQ2_3 VSS npn13G2 Nx=1
-xrq2_3 EQ2_3 E VSS rppd w=4u l=0.3u
+xrq2_3 EQ2_3 E VSS rppd w=5.4u l=0.5u
 xq2_4 XN BN EQ2_4 VSS npn13G2 Nx=1
-xrq2_4 EQ2_4 E VSS rppd w=4u l=0.3u
+xrq2_4 EQ2_4 E VSS rppd w=5.4u l=0.5u
 xq2_5 XN BN EQ2_5 VSS npn13G2 Nx=1
-xrq2_5 EQ2_5 E VSS rppd w=4u l=0.3u
+xrq2_5 EQ2_5 E VSS rppd w=5.4u l=0.5u
 xq2_6 XN BN EQ2_6 VSS npn13G2 Nx=1
-xrq2_6 EQ2_6 E VSS rppd w=4u l=0.3u
+xrq2_6 EQ2_6 E VSS rppd w=5.4u l=0.5u
 xq2_7 XN BN EQ2_7 VSS npn13G2 Nx=1
-xrq2_7 EQ2_7 E VSS rppd w=4u l=0.3u
+xrq2_7 EQ2_7 E VSS rppd w=5.4u l=0.5u
 xq2_8 XN BN EQ2_8 VSS npn13G2 Nx=1
-xrq2_8 EQ2_8 E VSS rppd w=4u l=0.3u
+xrq2_8 EQ2_8 E VSS rppd w=5.4u l=0.5u
 xq2_9 XN BN EQ2_9 VSS npn13G2 Nx=1
-xrq2_9 EQ2_9 E VSS rppd w=4u l=0.3u
+xrq2_9 EQ2_9 E VSS rppd w=5.4u l=0.5u
 xq2_10 XN BN EQ2_10 VSS npn13G2 Nx=1
-xrq2_10 EQ2_10 E VSS rppd w=4u l=0.3u
+xrq2_10 EQ2_10 E VSS rppd w=5.4u l=0.5u
 xq2_11 XN BN EQ2_11 VSS npn13G2 Nx=1
-xrq2_11 EQ2_11 E VSS rppd w=4u l=0.3u
+xrq2_11 EQ2_11 E VSS rppd w=5.4u l=0.5u
 xq2_12 XN BN EQ2_12 VSS npn13G2 Nx=1
-xrq2_12 EQ2_12 E VSS rppd w=4u l=0.3u
+xrq2_12 EQ2_12 E VSS rppd w=5.4u l=0.5u
 xq2_13 XN BN EQ2_13 VSS npn13G2 Nx=1
-xrq2_13 EQ2_13 E VSS rppd w=4u l=0.3u
+xrq2_13 EQ2_13 E VSS rppd w=5.4u l=0.5u
 xq2_14 XN BN EQ2_14 VSS npn13G2 Nx=1
-xrq2_14 EQ2_14 E VSS rppd w=4u l=0.3u
+xrq2_14 EQ2_14 E VSS rppd w=5.4u l=0.5u
 xq2_15 XN BN EQ2_15 VSS npn13G2 Nx=1
-xrq2_15 EQ2_15 E VSS rppd w=4u l=0.3u
+xrq2_15 EQ2_15 E VSS rppd w=5.4u l=0.5u
 xq2_16 XN BN EQ2_16 VSS npn13G2 Nx=1
-xrq2_16 EQ2_16 E VSS rppd w=4u l=0.3u
+xrq2_16 EQ2_16 E VSS rppd w=5.4u l=0.5u
 
 * common-base units, one per common-emitter unit, so Q3 and Q4 carry the same density
 xq3_1 CP CAS XP VSS npn13G2 Nx=1
@@ -112,14 +114,4 @@ xq4_16 CN CAS XN VSS npn13G2 Nx=1
 * its series rppd damps the common-mode resonance of the bypass with the base wiring.
 xcbyp CAS CASD cap_cmim w=26u l=26u
 xrdamp CASD VSS VSS rppd w=10u l=0.5u
-
-* estimated wire loads
-cw_bp BP VSS 6f
-cw_bn BN VSS 6f
-cw_xp XP VSS 4f
-cw_xn XN VSS 4f
-cw_cp CP VSS 8f
-cw_cn CN VSS 8f
-cw_e E VSS 10f
-cw_cas CAS VSS 6f
 .ends eurypa_pair

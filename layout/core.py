@@ -83,6 +83,148 @@ class Cell:
 
 def draw_pair():
     cell = Cell("eurypa_pair")
+
+    # set out 16 columns in AABBBBAA|BBAAAABB, each holding the two stacked unit pairs of one
+    # side; of the common-centroid orders this one puts the fewest CP fingers beside CN fingers
+    pitch, channel = 6.7, 8.8
+    pattern = "AABBBBAABBAAAABB"
+    columns = []
+    for k, kind in enumerate(pattern):
+        offset = channel / 2 + pitch / 2 + (7 - k if k < 8 else k - 8) * pitch
+        columns.append((-offset if k < 8 else offset, kind == "A"))
+    left, right = columns[0][0] - 3.35, columns[-1][0] + 3.35
+    ce, cb = 4.8, 12.25
+    rows = [6.0, 6.0 + cb + 4.75]
+    upper_base = rows[1] + cb
+    emitter_rail = (0.2, 2.2)
+    base_low, base_high, base_middle = (1.0, 1.8), (4.0, 4.8), (2.6, 3.2)
+    cascode_low, cascode_high, cascode_middle = (ce + 1.7, ce + 2.3), (ce + 4.6, ce + 5.2), (ce + 3.2, ce + 3.7)
+    collector_low, collector_high, collector_middle = (upper_base + 5.0, upper_base + 7.0), (upper_base + 13.0, upper_base + 15.0), (upper_base + 9.0, upper_base + 11.0)
+
+    # measure x from the axis; the bypass at the left end starts the cell at 0
+    ox = 32.4 - left
+
+    # draw boxes, vias and pins
+    def box(layer, x1, y1, x2, y2):
+        cell.box(layer, ox + min(x1, x2), min(y1, y2), ox + max(x1, x2), max(y1, y2))
+
+    def via(bottom, top, x1, y1, x2, y2):
+        cell.via(bottom, top, ox + min(x1, x2), min(y1, y2), ox + max(x1, x2), max(y1, y2))
+
+    def pin(layer, name, x1, y1, x2, y2):
+        cell.pin(layer, name, ox + x1, y1, ox + x2, y2)
+
+    # Two rails that change places at the axis, so each net sees the mirror image of the
+    # other's wiring: the straight net runs high on the left and low on the right on the rail
+    # layer, the other crosses over it at the axis on the bridge layer. The low rails stop
+    # short by trim where no column lands on them.
+    def swapped_rails(layer, bridge, low, high, middle, riser, gap, width, x1, x2, trim=0.0):
+        box(layer, x1, high[0], riser, high[1])
+        box(layer, -riser, low[0], riser, high[1])
+        box(layer, -riser, low[0], x2 - trim, low[1])
+        box(layer, x1 + trim, low[0], -gap, low[1])
+        box(layer, gap, high[0], x2, high[1])
+        box(bridge, -gap - width, low[0], -gap, middle[1])
+        box(bridge, -gap - width, middle[0], gap + width, middle[1])
+        box(bridge, gap, middle[0], gap + width, high[1])
+        via(layer, bridge, -gap - width, low[0], -gap, low[1])
+        via(layer, bridge, gap, high[0], gap + width, high[1])
+
+    # pick the rail that a column lands on: the P rail is low on the left for bases and
+    # cascode emitters, high on the left for collectors
+    def rail(low, high, positive, side, positive_low_on_left=True):
+        return low if (positive == positive_low_on_left) == (side < 0) else high
+
+    # place the units and ballasts with their local wiring
+    for x, positive in columns:
+        side = -1 if x < 0 else 1
+        for y in rows:
+            common_emitter, common_base = y + ce, y + cb
+            cell.pcell("rppd", ox + x - 2.7, y, w="5.4u", l="0.5u", b="0")
+            cell.kit_cell("npn13G2", ox + x, common_emitter)
+            cell.kit_cell("npn13G2", ox + x, common_base)
+
+            # take the emitter down to the ballast's lower head
+            via("Metal1", "Metal2", x - 1.0, y - 0.43, x + 1.0, y - 0.13)
+            box("Metal2", x - 0.5, y - 0.38, x + 0.5, common_emitter - 0.5)
+
+            # lift the ballast's upper head to the emitter rail
+            via("Metal1", "TopMetal1", x - side * 0.9, y + 0.63, x - side * 2.1, y + 1.7)
+
+            # bring the base bar out to a pad under the base riser
+            box("Metal1", x + side * 0.9, common_emitter - 1.26, x + side * 1.6, common_emitter - 1.02)
+            box("Metal1", x + side * 1.5, common_emitter - 1.65, x + side * 2.4, common_emitter - 0.75)
+            via("Metal1", "Metal4", x + side * 1.5, common_emitter - 1.65, x + side * 2.4, common_emitter - 0.75)
+
+            # join the collector to the cascode emitter and tap it onto its rail
+            via("Metal1", "Metal2", x - 0.8, common_emitter + 1.01, x + 0.8, common_emitter + 1.25)
+            box("Metal2", x - 0.6, common_emitter + 1.03, x + 0.6, common_base - 0.5)
+            landing = rail(cascode_low, cascode_high, positive, side)
+            via("Metal2", "Metal3", x - 0.6, y + landing[0], x + 0.6, y + landing[1])
+
+            # lift the cascode collector to its finger, clear of the emitter below
+            box("Metal1", x - 0.4, common_base + 1.01, x + 0.4, common_base + 2.4)
+            via("Metal1", "TopMetal2", x - 0.5, common_base + 1.5, x + 0.5, common_base + 2.5)
+
+        # drop the base riser from the upper unit's pad to the base rail
+        landing = rail(base_low, base_high, positive, side)
+        box("Metal4", x + side * 1.5, landing[0], x + side * 2.4, rows[1] + ce - 0.75)
+        via("Metal3", "Metal4", x + side * 1.5, landing[0], x + side * 2.4, landing[1])
+
+        # run the collector finger up to the collector rail
+        landing = rail(collector_low, collector_high, positive, side, positive_low_on_left=False)
+        box("TopMetal2", x - 1.0, rows[0] + cb + 1.0, x + 1.0, landing[1])
+        via("TopMetal1", "TopMetal2", x - 1.0, landing[0], x + 1.0, landing[1])
+
+    # draw the base and collector rails
+    swapped_rails("Metal3", "Metal4", base_low, base_high, base_middle, 0.4, 0.8, 0.8, left, right)
+    trim = columns[-1][0] - max(x for x, positive in columns if positive and x > 0)
+    swapped_rails("TopMetal1", "TopMetal2", collector_low, collector_high, collector_middle, 1.0, 2.7, 2.0,
+                  columns[0][0] - 1.0, columns[-1][0] + 1.0, trim)
+
+    # draw the cascode emitter rails and join them row to row at both ends
+    for y in rows:
+        low, high, middle = [(y + a, y + b) for a, b in (cascode_low, cascode_high, cascode_middle)]
+        swapped_rails("Metal3", "Metal4", low, high, middle, 0.3, 0.7, 0.6, left - 3.0, right + 3.0)
+    for end, sign in ((left, -1), (right, 1)):
+        for level, offset in ((cascode_low, 0.4), (cascode_high, 1.8)):
+            box("Metal4", end + sign * offset, rows[0] + level[0], end + sign * (offset + 0.8), rows[1] + level[1])
+            for y in rows:
+                via("Metal3", "Metal4", end + sign * offset, y + level[0], end + sign * (offset + 0.8), y + level[1])
+
+    # run the cascode base rails through the lower base bars and join them at both ends
+    for y in rows:
+        box("Metal1", left - 4.4, y + cb - 1.6, right + 4.4, y + cb - 1.02)
+    for end, sign in ((left, -1), (right, 1)):
+        box("Metal2", end + sign * 3.6, rows[0] + cb - 1.6, end + sign * 4.4, rows[1] + cb - 1.02)
+        for y in rows:
+            via("Metal1", "Metal2", end + sign * 3.6, y + cb - 1.6, end + sign * 4.4, y + cb - 1.02)
+
+    # draw the emitter rails and the trunk down the axis to the port
+    for y in rows:
+        box("TopMetal1", left, y + emitter_rail[0], right, y + emitter_rail[1])
+    box("TopMetal1", -3.0, 0.0, 3.0, rows[1] + emitter_rail[1])
+
+    # place the bypass at the left end: cmim from the cascode bases, damping rppd to VSS
+    cap_x, cap_y = left - 31.8, 10.0
+    cell.pcell("cmim", ox + cap_x, cap_y, w="26u", l="26u")
+    via("Metal2", "TopMetal1", left - 5.0, 17.5, left - 3.0, 19.5)
+    box("TopMetal1", cap_x + 25.0, 17.5, left - 3.2, 19.5)
+    cell.pcell("rppd", ox + cap_x + 8.0, 6.0, w="10u", l="0.5u", b="0")
+    box("Metal1", cap_x + 11.0, 6.63, cap_x + 15.0, 8.5)
+    via("Metal1", "Metal5", cap_x + 11.0, 6.9, cap_x + 15.0, 8.5)
+    box("Metal5", cap_x + 11.0, 6.9, cap_x + 15.0, cap_y)
+    box("Metal1", cap_x + 7.0, 0.5, cap_x + 19.0, 5.87)
+    cell.pcell("ptap1", ox + cap_x + 9.0, 1.5, w="2u", l="2u")
+
+    # label the ports
+    pin("Metal3", "BP", -6.8, 0.0, -4.8, base_low[1])
+    pin("Metal3", "BN", 4.8, 0.0, 6.8, base_low[1])
+    pin("TopMetal1", "E", -3.0, 0.0, 3.0, 1.5)
+    pin("TopMetal1", "CP", -8.5, collector_high[0], -5.5, collector_high[1])
+    pin("TopMetal1", "CN", 5.5, collector_high[0], 8.5, collector_high[1])
+    pin("TopMetal1", "CAS", cap_x + 0.4, 20.0, cap_x + 3.4, 23.0)
+    pin("Metal1", "VSS", cap_x + 7.0, 0.5, cap_x + 19.0, 1.5)
     return cell
 
 
