@@ -163,7 +163,7 @@ def draw_pair():
             via("Metal2", "Metal3", x - 0.6, y + landing[0], x + 0.6, y + landing[1])
 
             # lift the cascode collector to its finger, clear of the emitter below
-            box("Metal1", x - 0.4, common_base + 1.01, x + 0.4, common_base + 2.4)
+            box("Metal1", x - 0.6, common_base + 1.01, x + 0.6, common_base + 2.4)
             via("Metal1", "TopMetal2", x - 0.5, common_base + 1.5, x + 0.5, common_base + 2.5)
 
         # drop the base riser from the upper unit's pad to the base rail
