@@ -18,7 +18,7 @@ xrbp VB BP VSS rppd w=0.5u l=1.8u
 xrbn VB BN VSS rppd w=0.5u l=1.8u
 
 * core
-xpair BP BN CPI CNI VCAS EI VSS eurypa_pair
+xpair BPB BNB CPB CNB VCAS EB VSS eurypa_pair
 xpn ETANK P VP VSS eurypa_pump_network
 xsw PV PUMP_OFF VSS eurypa_pump_switch
 xvar CPV CNV PV VVAR VSS eurypa_varactor
@@ -38,6 +38,19 @@ xlon ON1 OUTN VSS eurypa_coil l=102p f0=60g
 * supply decoupling
 xdcc VCC VSS cap_cmim w=50u l=50u
 xdcl VDDL VSS cap_cmim w=20u l=20u
+
+* buses inside the drawn pair
+* The extraction gives them no inductance. Each feeds its units all along its length, so it
+* acts as a third of its full inductance, at 0.8 pH/um for 2 um of top metal and 1 pH/um for
+* Metal3. The lengths are to the farthest unit.
+* emitter rails and trunk, 83 um of TopMetal1
+lb_e EB EI 22p
+* collector rails and fingers, 80 um of TopMetal1 and TopMetal2 a side
+lb_cp CPB CPI 21p
+lb_cn CNB CNI 21p
+* base rails, 81 um of Metal3 a side
+lb_bp BP BPB 27p
+lb_bn BN BNB 27p
 
 * estimated wires between cells, 20 to 40 um of top metal
 * emitter bus to the tank, 40 um
