@@ -15,9 +15,4 @@ xmvn P GN P VSS sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=
 * gate bias, 10 kohm, high against the gate reactance at 60 GHz
 xrgp VVAR GP VSS rppd w=0.5u l=20u
 xrgn VVAR GN VSS rppd w=0.5u l=20u
-
-* estimated wire loads
-cw_gp GP VSS 3f
-cw_gn GN VSS 3f
-cw_p P VSS 4f
 .ends eurypa_varactor

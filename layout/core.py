@@ -88,6 +88,49 @@ def draw_pair():
 
 def draw_varactor():
     cell = Cell("eurypa_varactor")
+
+    # mirror every shape about the axis x = 0
+    def both(layer, u1, y1, u2, y2):
+        cell.box(layer, -u2, y1, -u1, y2)
+        cell.box(layer, u1, y1, u2, y2)
+
+    # varactor nmos, gate strap on top and P comb below
+    inner, finger = 1.4, 0.51
+    for x in (-inner - 8.46, inner):
+        cell.pcell("nmos", x, 0, w="32u", l="0.13u", ng=16)
+    both("GatPoly", inner + 0.24, 2.18, inner + 8.22, 2.48)
+    for k in range(16):
+        u = inner + 0.405 + finger * k
+        both("Cont", u - 0.08, 2.25, u + 0.08, 2.41)
+    both("Metal1", inner + 0.27, 2.2, inner + 8.19, 2.46)
+    cell.box("Metal1", -inner - 8.39, -0.5, inner + 8.39, 0)
+
+    # P up to TopMetal1 on the axis, out at the bottom
+    cell.box("Metal1", -0.8, -0.5, 0.8, 1.0)
+    cell.via("Metal1", "TopMetal1", -0.8, 0.2, 0.8, 1.8)
+    cell.pin("TopMetal1", "P", -0.82, -2.0, 0.82, 1.82)
+
+    # substrate tie row under both devices
+    cell.pcell("ptap1", -10.5, -1.4, w="21u", l="0.5u")
+    cell.pin("Metal1", "VSS", -10.28, -1.28, -8.0, -1.02)
+
+    # gate strap up to the coupling cap plate
+    for x in (-inner - 8.2, inner + 0.4):
+        cell.via("Metal1", "Metal5", x, 2.23, x + 7.8, 2.43)
+    both("Metal5", inner + 0.3, 2.23, inner + 8.16, 3.2)
+    for x in (-17.2, 1.2):
+        cell.pcell("cmim", x, 3.6, w="16u", l="16u")
+    cell.pin("TopMetal1", "CP", -20.0, 9.6, -16.0, 13.6)
+    cell.pin("TopMetal1", "CN", 16.0, 9.6, 20.0, 13.6)
+
+    # gate feed from VVAR along the outer edges
+    for x in (-19.1, 18.6):
+        cell.pcell("rppd", x, 2.9, w="0.5u", l="20u")
+    both("Metal1", inner + 8.19, 2.2, 19.08, 2.46)
+    both("Metal1", 18.62, 2.2, 19.08, 2.77)
+    cell.box("Metal1", -19.08, 23.03, 19.08, 23.33)
+    cell.via("Metal1", "Metal2", -0.5, 23.03, 0.5, 23.33)
+    cell.pin("Metal2", "VVAR", -0.5, 23.08, 0.5, 24.0)
     return cell
 
 
