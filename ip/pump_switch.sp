@@ -17,6 +17,4 @@ xrsw SWD VSS VSS rppd w=0.5u l=20u
 * With the gate's 40 fF it is a 0.2 ns time constant, far inside the mode-change budget.
 xrg PUMP_OFF GATE VSS rppd w=0.5u l=9.6u
 
-* estimated wire loads
-cw_swd SWD VSS 3f
 .ends eurypa_pump_switch

@@ -136,6 +136,50 @@ def draw_varactor():
 
 def draw_pump_switch():
     cell = Cell("eurypa_pump_switch")
+
+    # DC block, P on its top plate
+    cell.pcell("cmim", 0.6, 0.6, w="26u", l="26u")
+    cell.pin("TopMetal1", "P", 11.6, -1.0, 15.6, 2.0)
+
+    # switch above the block, drains down to SWD and sources up to VSS
+    x0, y0, finger = 18.6, 28.2, 0.51
+    cell.pcell("nmos", x0, y0, w="30u", l="0.13u", ng=15)
+    for k in range(16):
+        u = x0 + 0.15 + finger * k
+        if k % 2:
+            cell.box("Metal1", u - 0.08, y0 - 0.2, u + 0.08, y0)
+            continue
+        cell.box("Metal1", u - 0.105, y0, u + 0.105, y0 + 2)
+        for y in (0.3, 0.75, 1.2, 1.65):
+            cell.box("Via1", u - 0.095, y0 + y - 0.095, u + 0.095, y0 + y + 0.095)
+        cell.box("Metal2", u - 0.105, y0 + 0.15, u + 0.105, y0 + 3.35)
+    cell.box("Metal1", x0 + 0.5, y0 - 0.6, x0 + 7.9, y0 - 0.2)
+    cell.via("Metal1", "Metal5", x0 + 0.6, y0 - 0.6, x0 + 7.7, y0 - 0.2)
+    cell.box("Metal5", x0 + 0.6, 27.0, x0 + 7.7, y0 - 0.3)
+
+    # gate strap over the finger ends
+    cell.box("GatPoly", x0 + 0.24, y0 + 2.18, x0 + 7.71, y0 + 2.48)
+    for k in range(15):
+        u = x0 + 0.405 + finger * k
+        cell.box("Cont", u - 0.08, y0 + 2.25, u + 0.08, y0 + 2.41)
+    cell.box("Metal1", 17.23, y0 + 2.2, x0 + 7.68, y0 + 2.46)
+
+    # substrate tie and VSS bar above the gate
+    cell.pcell("ptap1", x0 - 0.2, y0 + 2.8, w="8.35u", l="0.5u")
+    cell.via("Metal1", "Metal2", x0, y0 + 2.92, x0 + 8.0, y0 + 3.18)
+    cell.pin("Metal2", "VSS", x0 - 0.2, y0 + 2.75, 28.5, y0 + 3.35)
+
+    # gate feed from PUMP_OFF, out on the left edge
+    cell.pcell("rppd", 17.1, 30.28, rotation=1, w="0.5u", l="9.6u")
+    cell.via("Metal1", "Metal2", 7.07, 30.3, 7.37, 30.76)
+    cell.pin("Metal2", "PUMP_OFF", 0, 30.3, 7.37, 30.76)
+
+    # DC hold from SWD to VSS beside the block
+    cell.pcell("rppd", 28.0, 6.0, w="0.5u", l="20u")
+    cell.via("Metal1", "Metal5", 26.8, 5.3, 27.7, 6.15)
+    cell.box("Metal1", 27.5, 5.57, 28.1, 5.87)
+    cell.box("Metal1", 28.02, 26.13, 28.48, y0 + 3.3)
+    cell.via("Metal1", "Metal2", 28.02, y0 + 2.8, 28.48, y0 + 3.3)
     return cell
 
 
