@@ -94,7 +94,7 @@ def draw_varactor():
         cell.box(layer, -u2, y1, -u1, y2)
         cell.box(layer, u1, y1, u2, y2)
 
-    # varactor nmos, gate strap on top and P comb below
+    # place the varactor nmos, gate straps above and the P comb below
     inner, finger = 1.4, 0.51
     for x in (-inner - 8.46, inner):
         cell.pcell("nmos", x, 0, w="32u", l="0.13u", ng=16)
@@ -105,16 +105,16 @@ def draw_varactor():
     both("Metal1", inner + 0.27, 2.2, inner + 8.19, 2.46)
     cell.box("Metal1", -inner - 8.39, -0.5, inner + 8.39, 0)
 
-    # P up to TopMetal1 on the axis, out at the bottom
+    # bring P up to TopMetal1 on the axis and out at the bottom
     cell.box("Metal1", -0.8, -0.5, 0.8, 1.0)
     cell.via("Metal1", "TopMetal1", -0.8, 0.2, 0.8, 1.8)
     cell.pin("TopMetal1", "P", -0.82, -2.0, 0.82, 1.82)
 
-    # substrate tie row under both devices
+    # tie the substrate under both devices
     cell.pcell("ptap1", -10.5, -1.4, w="21u", l="0.5u")
     cell.pin("Metal1", "VSS", -10.28, -1.28, -8.0, -1.02)
 
-    # gate strap up to the coupling cap plate
+    # join each gate strap to its coupling cap's bottom plate
     for x in (-inner - 8.2, inner + 0.4):
         cell.via("Metal1", "Metal5", x, 2.23, x + 7.8, 2.43)
     both("Metal5", inner + 0.3, 2.23, inner + 8.16, 3.2)
@@ -123,7 +123,7 @@ def draw_varactor():
     cell.pin("TopMetal1", "CP", -20.0, 9.6, -16.0, 13.6)
     cell.pin("TopMetal1", "CN", 16.0, 9.6, 20.0, 13.6)
 
-    # gate feed from VVAR along the outer edges
+    # feed the gates from VVAR along the outer edges
     for x in (-19.1, 18.6):
         cell.pcell("rppd", x, 2.9, w="0.5u", l="20u")
     both("Metal1", inner + 8.19, 2.2, 19.08, 2.46)
@@ -137,11 +137,11 @@ def draw_varactor():
 def draw_pump_switch():
     cell = Cell("eurypa_pump_switch")
 
-    # DC block, P on its top plate
+    # place the DC block, P on its top plate
     cell.pcell("cmim", 0.6, 0.6, w="26u", l="26u")
     cell.pin("TopMetal1", "P", 11.6, -1.0, 15.6, 2.0)
 
-    # switch above the block, drains down to SWD and sources up to VSS
+    # place the switch above, drains to SWD, sources to VSS
     x0, y0, finger = 18.6, 28.2, 0.51
     cell.pcell("nmos", x0, y0, w="30u", l="0.13u", ng=15)
     for k in range(16):
@@ -157,24 +157,24 @@ def draw_pump_switch():
     cell.via("Metal1", "Metal5", x0 + 0.6, y0 - 0.6, x0 + 7.7, y0 - 0.2)
     cell.box("Metal5", x0 + 0.6, 27.0, x0 + 7.7, y0 - 0.3)
 
-    # gate strap over the finger ends
+    # strap the gate over the finger ends
     cell.box("GatPoly", x0 + 0.24, y0 + 2.18, x0 + 7.71, y0 + 2.48)
     for k in range(15):
         u = x0 + 0.405 + finger * k
         cell.box("Cont", u - 0.08, y0 + 2.25, u + 0.08, y0 + 2.41)
     cell.box("Metal1", 17.23, y0 + 2.2, x0 + 7.68, y0 + 2.46)
 
-    # substrate tie and VSS bar above the gate
+    # tie the substrate and run the VSS bar above the gate
     cell.pcell("ptap1", x0 - 0.2, y0 + 2.8, w="8.35u", l="0.5u")
     cell.via("Metal1", "Metal2", x0, y0 + 2.92, x0 + 8.0, y0 + 3.18)
     cell.pin("Metal2", "VSS", x0 - 0.2, y0 + 2.75, 28.5, y0 + 3.35)
 
-    # gate feed from PUMP_OFF, out on the left edge
+    # feed the gate from PUMP_OFF on the left edge
     cell.pcell("rppd", 17.1, 30.28, rotation=1, w="0.5u", l="9.6u")
     cell.via("Metal1", "Metal2", 7.07, 30.3, 7.37, 30.76)
     cell.pin("Metal2", "PUMP_OFF", 0, 30.3, 7.37, 30.76)
 
-    # DC hold from SWD to VSS beside the block
+    # hold SWD at VSS beside the block
     cell.pcell("rppd", 28.0, 6.0, w="0.5u", l="20u")
     cell.via("Metal1", "Metal5", 26.8, 5.3, 27.7, 6.15)
     cell.box("Metal1", 27.5, 5.57, 28.1, 5.87)
@@ -185,6 +185,169 @@ def draw_pump_switch():
 
 def draw_bias():
     cell = Cell("eurypa_bias")
+
+    # give each net a channel track, MOS row above, passives below
+    top, rail, left, right = 15.6, 31.0, -1.0, 151.5
+    rows = [["VSS"], ["VCAS"], ["VP", "VB"], ["VVAR", "IREF"], ["IDET", "BIAS_EN"], ["HELPER_B"], ["PGATE"],
+            ["NGATE"], ["OFF_HV"], ["ON_HV"], ["CAS_D"], ["CAS_G"], ["CAS_REF"], ["HELPER_C"], ["REF_C"],
+            ["REF_B"], ["REF_E"], ["REF_EB"]]
+    track = {net: 0.4 + 0.8 * row for row, nets in enumerate(rows) for net in nets}
+    track["VCC"] = rail + 0.5
+    spans = {}
+    thick_oxide = cell.layout.layer(44, 0)
+
+    def reach(net, x):
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    # drop Metal1 from a MOS terminal, raise Metal3 from a passive
+    def drop(net, x, y):
+        cell.box("Metal1", x - 0.08, track[net] - 0.1, x + 0.08, y)
+        cell.via("Metal1", "Metal2", x - 0.15, track[net] - 0.1, x + 0.15, track[net] + 0.1)
+        reach(net, x)
+
+    def rise(net, x, y, layer="Metal1", wide=False):
+        if layer == "Metal1":
+            cell.via(layer, "Metal3", x - 0.15, y - 0.1, x + 0.15, y + 0.1)
+            reach_x, reach_y = (0.33, 0.12) if wide else (0.19, 0.2)
+            cell.box("Metal2", x - reach_x, y - reach_y, x + reach_x, y + reach_y)
+        elif layer == "Metal2":
+            cell.via(layer, "Metal3", x - 0.15, y - 0.1, x + 0.15, y + 0.1)
+        cell.box("Metal3", x - 0.15, y, x + 0.15, track[net] + 0.1)
+        cell.via("Metal2", "Metal3", x - 0.15, track[net] - 0.1, x + 0.15, track[net] + 0.1)
+        reach(net, x)
+
+    # draw a MOS, gate strap below, VCC strips up to the rail
+    def mos(kind, x, w, l, ng, strips, gate):
+        cell.pcell(kind, x, top, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        pitch, height = l + 0.38, w / ng
+        for k, net in enumerate(strips):
+            u = x + 0.15 + pitch * k
+            if net == "VCC":
+                cell.box("Metal1", u - 0.08, top + height, u + 0.08, rail + 0.5)
+            else:
+                drop(net, u, top)
+        cell.box("GatPoly", x + 0.34, top - 0.5, x + 0.34 + pitch * (ng - 1) + l, top - 0.18)
+        u = x + 0.34 + l / 2
+        cell.box("Cont", u - 0.08, top - 0.43, u + 0.08, top - 0.27)
+        drop(gate, u, top - 0.22)
+
+    # interleave the mirror copies finger by finger, symmetric about the centre
+    half = "RIRVRDRIRPRIRFRDRIR"
+    order = half[::-1] + half
+    drains = dict(R="HELPER_B", I="PGATE", D="IDET", V="VVAR", P="VP", F="NGATE")
+    for j in range(19):
+        strips = [drains[order[2 * j]], "VCC", drains[order[2 * j + 1]]]
+        mos("pmosHV", 2.02 + 3.4 * j, 20, 1, 2, strips, "PGATE")
+
+    # add end dummies tied to VCC
+    for x in (0, 66.62):
+        cell.pcell("pmosHV", x, top, w="10u", l="1u", ng=1)
+        cell.box("GatPoly", x + 0.34, top + 10.18, x + 1.34, top + 10.5)
+        cell.box("Cont", x + 0.76, top + 10.25, x + 0.92, top + 10.41)
+        cell.box("Metal1", x + 0.07, top + 9.8, x + 1.61, rail + 0.5)
+
+    # place the switch and cascode follower pmos
+    mos("pmosHV", 70.0, 2, 0.5, 1, ["PGATE", "VCC"], "ON_HV")
+    mos("pmosHV", 72.2, 2, 0.5, 1, ["CAS_D", "VCC"], "ON_HV")
+    mos("pmosHV", 74.4, 2, 0.5, 1, ["ON_HV", "VCC"], "OFF_HV")
+    mos("pmosHV", 76.6, 0.5, 2, 1, ["OFF_HV", "VCC"], "ON_HV")
+    mos("pmosHV", 80.3, 0.5, 10, 1, ["OFF_HV", "VCC"], "VSS")
+    mos("pmosHV", 92.0, 10, 1, 2, ["CAS_REF", "CAS_G", "CAS_REF"], "CAS_G")
+    mos("pmosHV", 96.1, 10, 1, 2, ["VCAS", "CAS_D", "VCAS"], "CAS_G")
+    mos("pmosHV", 100.2, 50, 0.5, 4, ["VCC", "VCAS", "VCC", "VCAS", "VCC"], "CAS_D")
+
+    # draw the VCC well, its tap row and rail
+    cell.box("NWell", -0.62, top - 0.62, 104.64, rail + 1.24)
+    cell.top.shapes(thick_oxide).insert(db.DBox(-0.62, top - 0.62, 104.64, top + 13.12))
+    cell.pcell("ntap1", -0.3, rail, w="104.5u", l="1u")
+    cell.via("Metal1", "Metal2", -0.1, rail + 0.3, 104.0, rail + 0.7)
+    cell.pin("Metal2", "VCC", -0.62, rail, 141.0, rail + 1.0)
+
+    # place the series cut in its own well on PGATE
+    mos("pmosHV", 107.5, 10, 0.5, 2, ["PGATE", "IREF", "PGATE"], "OFF_HV")
+    cell.pcell("ntap1", 110.6, top, w="1u", l="5u")
+    drop("PGATE", 111.1, top + 0.3)
+    cell.box("NWell", 106.88, top - 0.62, 111.84, top + 5.62)
+
+    # place the nmos between substrate ties
+    for x in (113.5, 123.6, 136.0):
+        cell.pcell("ptap1", x, top, w="0.5u", l="5u")
+        drop("VSS", x + 0.25, top + 0.2)
+    cell.top.shapes(thick_oxide).insert(db.DBox(114.5, top - 0.52, 135.3, top + 5.52))
+    mos("nmosHV", 114.8, 2, 0.5, 1, ["OFF_HV", "VSS"], "BIAS_EN")
+    mos("nmosHV", 117.0, 1, 0.5, 1, ["ON_HV", "VSS"], "OFF_HV")
+    mos("nmosHV", 119.2, 1, 0.5, 1, ["NGATE", "VSS"], "OFF_HV")
+    mos("nmosHV", 121.4, 2, 0.5, 1, ["HELPER_B", "VSS"], "OFF_HV")
+    mos("nmosHV", 124.9, 5, 2, 1, ["NGATE", "VSS"], "NGATE")
+    mos("nmosHV", 128.6, 5, 2, 1, ["CAS_G", "VSS"], "NGATE")
+    mos("nmosHV", 132.3, 5, 2, 1, ["CAS_D", "VSS"], "NGATE")
+
+    # hang two resistors from VCC
+    for x, length, net in ((138.0, 15.2, "CAS_REF"), (140.0, 4.4, "HELPER_C")):
+        cell.pcell("rppd", x, top, w="0.5u", l=f"{length:g}u")
+        drop(net, x + 0.25, top - 0.13)
+        cell.box("Metal1", x + 0.02, top + length + 0.13, x + 0.48, rail + 0.7)
+        cell.via("Metal1", "Metal2", x + 0.1, rail + 0.3, x + 0.4, rail + 0.7)
+
+    # bring both plates of each capacitor up on Metal3
+    def cap(x, size, plate, bottom):
+        cell.pcell("cmim", x + 0.6, -4.6 - size, w=f"{size}u", l=f"{size}u")
+        cell.box("TopMetal1", x + 4.0, -5.5, x + 5.7, -1.0)
+        cell.via("Metal3", "TopMetal1", x + 4.0, -2.7, x + 5.7, -1.0)
+        rise(plate, x + 4.85, -1.85, "Metal3")
+        tab = x + size - 4.8
+        cell.box("Metal5", tab, -4.2, tab + 1.7, -1.0)
+        cell.via("Metal3", "Metal5", tab, -2.7, tab + 1.7, -1.0)
+        rise(bottom, tab + 0.85, -1.85, "Metal3")
+
+    cap(0, 26, "VP", "VSS")
+    cap(30.0, 26, "VVAR", "VSS")
+    cap(61.5, 25, "HELPER_B", "VSS")
+    cap(117.0, 15, "CAS_D", "VCAS")
+
+    # fold the long resistors, heads up, l per segment
+    def folded(x, segment, bends, first, second):
+        cell.pcell("rppd", x, -1.9, mirror=True, w="0.5u", l=f"{segment:g}u", b=bends)
+        rise(first, x + 0.25, -1.62)
+        rise(second, x + 0.25 + 0.68 * bends, -1.62)
+
+    folded(28.0, 9.255, 1, "VP", "VSS")
+    folded(58.0, 14.08, 3, "VVAR", "VSS")
+    folded(111.5, 10.485, 1, "VB", "VSS")
+    folded(113.8, 24.205, 3, "VB", "REF_B")
+    folded(134.2, 22.395, 9, "VCC", "VCAS")
+    folded(141.8, 24.03, 13, "VCAS", "VSS")
+
+    # place the reference and helper HBTs over a substrate tie
+    for x, (collector, base, emitter) in ((92.0, ("REF_C", "REF_B", "REF_E")), (100.0, ("HELPER_C", "HELPER_B", "VB"))):
+        cell.kit_cell("npn13G2", x, -6.0)
+        rise(collector, x + 0.6, -4.87, wide=True)
+        rise(base, x, -7.14, wide=True)
+        rise(emitter, x - 0.6, -6.0, "Metal2")
+    cell.pcell("ptap1", 88.5, -11.0, w="14u", l="0.5u")
+    rise("VSS", 96.0, -10.75)
+
+    # lay the short resistors across
+    for x, y, width, length, first, second in ((108.1, -3.0, 0.5, 3.6, "REF_C", "HELPER_B"),
+                                               (110.1, -5.5, 1.0, 4.6, "REF_EB", "VSS"),
+                                               (107.0, -9.0, 1.8, 0.5, "REF_E", "REF_EB")):
+        cell.pcell("rppd", x, y, rotation=1, w=f"{width:g}u", l=f"{length:g}u")
+        rise(first, x - length - 0.28, y + width / 2)
+        rise(second, x + 0.28, y + width / 2)
+
+    # draw the tracks, ports at the cell edges
+    for net, y in track.items():
+        if net == "VCC":
+            continue
+        low, high = spans[net]
+        if net in ("IDET", "VVAR", "VP"):
+            low = left
+            cell.pin("Metal2", net, left, y - 0.2, left + 1.0, y + 0.2)
+        if net in ("VSS", "BIAS_EN", "IREF", "VCAS", "VB"):
+            high = right
+            cell.pin("Metal2", net, right - 1.0, y - 0.2, right, y + 0.2)
+        cell.box("Metal2", low - 0.15, y - 0.2, high + 0.15, y + 0.2)
     return cell
 
 

@@ -12,6 +12,8 @@ The reference set VB for an emitter drop across RE and Lf alone. The unit ballas
 
 The reference emitter now carries a scaled copy of the unit ballast, xr_unit (rppd w=1.333u l=0.3u), in series with xr_emit. The reference runs at a third of a unit's current, so the copy has a third of the width and the same length, which scales the body and the heads alike. The ratio returned to 0.98 to 1.03.
 
+The kit's rppd PCell draws nothing shorter than 0.5 um, so the drawn xr_unit is w=1.8u l=0.5u, which has the same 110 ohm in the kit's model. The pair's w=4u l=0.3u ballast meets the same limit, and w=5.4u l=0.5u is its drawn equivalent, so the copy remains a third of its width at the same length.
+
 If the pair's unit ballast, RE, Lf or the 1 kohm base feeds change, scale xr_unit, xr_emit and xr_base by the same rules and rerun the start-up bench at the four corners.
 
 | corner | VCC | ratio before | ratio after |
