@@ -122,8 +122,9 @@ xqcr XB VCAS XR VSS npn13G2 Nx=1
 * The chain runs whatever EN does, so its current is the detector's share of the idle current.
 * 20u/0.5u drops about 0.75 V at 6 uA, and xrcs 0.1 V more
 xmcb VCB VCB VCC VCC sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* drawn as two 18 um segments in series
 xrcs VCB VCAS VSS rppd w=0.5u l=36u
-* 250 kohm sets the 6 uA
+* 250 kohm sets the 6 uA; drawn as 16 segments of 30 um in series, whose heads add 0.9%
 xrcb VCAS VSS VSS rppd w=0.5u l=480u
 * 150 fF holds VCAS against the cascode base current at 120 GHz
 xccb VCAS VSS cap_cmim w=10u l=10u
@@ -132,12 +133,14 @@ xccb VCAS VSS cap_cmim w=10u l=10u
 * xmr takes the replica current and xmc returns 2/3 of it to XA, so xmd supplies the detector's
 * excess plus a third of the quiescent current. That third keeps XA settling in 0.2 ns.
 * 0.6 V of overdrive matches the replica copy to 0.7% (one sigma) at a small drain capacitance.
-xmr XB XB VCC VCC sg13_hv_pmos w=36u l=1u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u
-xmc XA XB VCC VCC sg13_hv_pmos w=24u l=1u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u
+* Sources as drawn: xmr and xmc interleave as two-finger devices, each with both outer sources.
+xmr XB XB VCC VCC sg13_hv_pmos w=36u l=1u ng=12 ad=6.84p as=12.24p pd=40.56u ps=80.16u
+xmc XA XB VCC VCC sg13_hv_pmos w=24u l=1u ng=8 ad=4.56p as=8.16p pd=27.04u ps=53.44u
 * minimum length for speed; 24 um keeps XA above the cascode at 0.45 mA
 * xmo copies xmd to about 2.5% (one sigma). A closer copy needs a longer, larger pair, and XA
 * then settles too slowly for the det bench.
-xmd XA XA VCC VCC sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* sources as drawn: two two-finger devices either side of xmo
+xmd XA XA VCC VCC sg13_hv_pmos w=24u l=0.45u ng=4 ad=4.56p as=8.16p pd=25.52u ps=50.72u
 * half of xmd, so the load carries half the difference current
 xmo DET XA VCC VCC sg13_hv_pmos w=12u l=0.45u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
@@ -153,17 +156,4 @@ xmoff IDET DET_OFF VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4
 * DET carries no current once the reference is off, so 1u/0.45u only has to empty the node
 xmcl DET DET_OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* estimated wire loads
-cw_bp BP VSS 3f
-cw_bn BN VSS 3f
-cw_ed ED VSS 4f
-cw_er ER VSS 4f
-cw_xd XD VSS 4f
-cw_xr XR VSS 4f
-cw_xa XA VSS 4f
-cw_xb XB VSS 4f
-cw_idet IDET VSS 5f
-cw_vcas VCAS VSS 3f
-cw_det DET VSS 10f
-cw_detoff DET_OFF VSS 3f
 .ends eurypa_detector
