@@ -6,6 +6,7 @@
 * 80 fF into the 78 fF of a detector base and its feed makes a tap of 1/2, which loads each
 * collector by 39 fF. The rectified current falls as the square of the tap, so a smaller tap
 * lets pair mismatch swamp DET at -8 dBm.
+* The drawn base wiring adds 18 fF a side, which makes the tap 0.47 and DET's rise 16% smaller.
 xctp CP BP cap_cmim w=7.3u l=7.3u
 xctn CN BN cap_cmim w=7.3u l=7.3u
 
