@@ -19,6 +19,10 @@ vfrequency frequency 0 {freq/1e9}
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*1e9*v(frequency)*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*1e9*v(frequency)*time)
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 save v(srcp) v(srcn) v(outp) v(outn)
 tran 0.5p 4.1n 0 0.5p

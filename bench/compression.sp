@@ -19,6 +19,10 @@ vselect select 0 {overdrive}
 bsrcp srcp 0 v = 0.5*(v(env)*(1-v(select)) + v(env_over)*v(select))*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*(v(env)*(1-v(select)) + v(env_over)*v(select))*sin(2*pi*60e9*time)
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 tran 0.5p 4.1n 0 0.5p
 write on.raw

@@ -24,6 +24,10 @@ venv env 0 pwl(
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(det)
 tran 0.5p 10.9n 0 0.5p

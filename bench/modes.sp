@@ -18,6 +18,10 @@ vdrive drive_level 0 {0.1122*drive}
 bsrcp srcp 0 v = v(drive_level)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -v(drive_level)*sin(2*pi*60e9*time)
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 * PUMP_EN and TEST stepped while driven
 save v(xdut.ei) i(l.xdut.xpn.lf) v(en) v(pump_en) v(test)

@@ -14,6 +14,10 @@ vtest test_drive 0 0
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.ei) v(xdut.pv)
 tran 0.5p 4.1n 0 0.5p

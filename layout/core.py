@@ -98,7 +98,6 @@ def draw_pair():
     upper_base = rows[1] + cb
     emitter_rail = (0.2, 2.2)
     base_low, base_high, base_middle = (1.0, 1.8), (4.0, 4.8), (2.6, 3.2)
-    cascode_low, cascode_high, cascode_middle = (ce + 1.7, ce + 2.3), (ce + 4.6, ce + 5.2), (ce + 3.2, ce + 3.7)
     collector_low, collector_high, collector_middle = (upper_base + 5.0, upper_base + 7.0), (upper_base + 13.0, upper_base + 15.0), (upper_base + 9.0, upper_base + 11.0)
 
     # measure x from the axis; the bypass at the left end starts the cell at 0
@@ -130,8 +129,8 @@ def draw_pair():
         via(layer, bridge, -gap - width, low[0], -gap, low[1])
         via(layer, bridge, gap, high[0], gap + width, high[1])
 
-    # pick the rail that a column lands on: the P rail is low on the left for bases and
-    # cascode emitters, high on the left for collectors
+    # pick the rail that a column lands on: the P rail is low on the left for bases,
+    # high on the left for collectors
     def rail(low, high, positive, side, positive_low_on_left=True):
         return low if (positive == positive_low_on_left) == (side < 0) else high
 
@@ -156,11 +155,9 @@ def draw_pair():
             box("Metal1", x + side * 1.5, common_emitter - 1.65, x + side * 2.4, common_emitter - 0.75)
             via("Metal1", "Metal4", x + side * 1.5, common_emitter - 1.65, x + side * 2.4, common_emitter - 0.75)
 
-            # join the collector to the cascode emitter and tap it onto its rail
+            # join the collector to the cascode emitter
             via("Metal1", "Metal2", x - 0.8, common_emitter + 1.01, x + 0.8, common_emitter + 1.25)
             box("Metal2", x - 0.6, common_emitter + 1.03, x + 0.6, common_base - 0.5)
-            landing = rail(cascode_low, cascode_high, positive, side)
-            via("Metal2", "Metal3", x - 0.6, y + landing[0], x + 0.6, y + landing[1])
 
             # lift the cascode collector to its finger, clear of the emitter below
             box("Metal1", x - 0.6, common_base + 1.01, x + 0.6, common_base + 2.4)
@@ -181,16 +178,6 @@ def draw_pair():
     trim = columns[-1][0] - max(x for x, positive in columns if positive and x > 0)
     swapped_rails("TopMetal1", "TopMetal2", collector_low, collector_high, collector_middle, 1.0, 2.7, 2.0,
                   columns[0][0] - 1.0, columns[-1][0] + 1.0, trim)
-
-    # draw the cascode emitter rails and join them row to row at both ends
-    for y in rows:
-        low, high, middle = [(y + a, y + b) for a, b in (cascode_low, cascode_high, cascode_middle)]
-        swapped_rails("Metal3", "Metal4", low, high, middle, 0.3, 0.7, 0.6, left - 3.0, right + 3.0)
-    for end, sign in ((left, -1), (right, 1)):
-        for level, offset in ((cascode_low, 0.4), (cascode_high, 1.8)):
-            box("Metal4", end + sign * offset, rows[0] + level[0], end + sign * (offset + 0.8), rows[1] + level[1])
-            for y in rows:
-                via("Metal3", "Metal4", end + sign * offset, y + level[0], end + sign * (offset + 0.8), y + level[1])
 
     # run the cascode base rails through the lower base bars and join them at both ends
     for y in rows:
@@ -758,7 +745,61 @@ DRAWN = {
     "eurypa_detector": draw_detector,
 }
 
-# draw each cell in turn, or those named by -rd cells=a,b
+# floorplan of the core: where each cell's origin sits, in um, and whether it is mirrored in y
+# The varactors sit over the collector ports, the detector above them with its taps turned down,
+# the switch beside the varactors' P and the bias mirror beside the cascode bases. The coils,
+# the tank and the input and output networks lie outside the core.
+FLOORPLAN = {
+    "eurypa_pair": (0.0, 0.0, False),
+    "eurypa_varactor": (90.4, 57.0, False),
+    "eurypa_pump_switch": (38.0, 57.0, False),
+    "eurypa_detector": (64.3, 153.5, True),
+    "eurypa_bias": (-165.0, 25.0, False),
+}
+WIRES = [
+    ("eurypa_pair", "CP", "eurypa_varactor", "CP"),
+    ("eurypa_pair", "CN", "eurypa_varactor", "CN"),
+    ("eurypa_pair", "CP", "eurypa_detector", "CP"),
+    ("eurypa_pair", "CN", "eurypa_detector", "CN"),
+    ("eurypa_varactor", "P", "eurypa_pump_switch", "P"),
+    ("eurypa_bias", "VCAS", "eurypa_pair", "CAS"),
+]
+
+
+def draw_floorplan():
+    """Place the drawn cells as the floorplan has them, with no wiring, and print the RF wires' lengths."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = layout.create_cell("eurypa_core")
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
+    ports = {}
+    for name, (x, y, mirrored) in FLOORPLAN.items():
+        layout.read(str(OUT / f"{name}.gds"), options)
+        cell = layout.cell(name)
+        placement = db.DTrans(0, mirrored, x, y)
+        core.insert(db.DCellInstArray(cell.cell_index(), placement))
+
+        # note where each port lands
+        for index in layout.layer_indexes():
+            if layout.get_info(index).datatype != 25:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    ports[(name, shape.text.string)] = placement * shape.dtext.trans.disp.to_p()
+    layout.write(str(OUT / "eurypa_core.gds"))
+    print(f"wrote {(OUT / 'eurypa_core.gds').relative_to(ROOT)}")
+
+    # measure each wire as a Manhattan route between port centres
+    for first, first_port, second, second_port in WIRES:
+        a, b = ports[(first, first_port)], ports[(second, second_port)]
+        print(f"{first}.{first_port} to {second}.{second_port}: {abs(a.x - b.x) + abs(a.y - b.y):.1f} um")
+    return layout, core
+
+
+# draw each cell in turn, or those named by -rd cells=a,b, then the floorplan
 chosen = globals().get("cells", "") or ",".join(DRAWN)
 for name in chosen.split(","):
     DRAWN[name]().write()
+if set(DRAWN) <= {path.stem for path in OUT.glob("*.gds")}:
+    draw_floorplan()

@@ -28,8 +28,9 @@ csn sn bn 10p
 xrbp vb bp 0 rppd w=0.5u l=1.8u
 xrbn vb bn 0 rppd w=0.5u l=1.8u
 
-* collector network of the IP: load coils, output match and PA input
-* The varactors and detector taps are their load at 60 GHz and typical, 76 fF and 550 ohm a side.
+* fixed collector network: load coils, output match and PA input of the first schematic
+* The varactors and detector taps are their schematic load at 60 GHz and typical, 76 fF and
+* 550 ohm a side. The network stays fixed so that the row tracks the drawn pair alone.
 xlcp vcc cp 0 eurypa_coil l=91p f0=60g
 xlcn vcc cn 0 eurypa_coil l=91p f0=60g
 xcop cp op1 cap_cmim w=34u l=34u

@@ -23,6 +23,10 @@ vamplitude amplitude 0 {pump_volts*pumped}
 vphase phase 0 {pump_phase}
 bpump xdut.pv 0 v = v(xdut.vp) + v(amplitude)*(v(env)/0.3174)^2*cos(2*pi*120e9*time + pi/180*v(phase))
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.pv)
 alter r.xdut.xpn.rsec 1e9

@@ -31,6 +31,10 @@ iinj_cp 0 xdut.cpi dc 0 ac {ac_c}
 iinj_cn 0 xdut.cni dc 0 ac {ac_c}
 iinj_p 0 xdut.pv dc 0 ac {ac_p}
 
+* KLU solver
+* The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
+.options klu
+
 .control
 * collectors' common mode, as designed
 alterparam ac_c=0.5

@@ -18,6 +18,57 @@ An inverting transformer from E into the P tank added the coupled pump to the se
 
 To see what the varactors could give, P was driven by an ideal source of 2f0 locked to the input, k times the square of the source amplitude. With k = 3 (300 mV at -9 dBm input) and the best phase, IP1dB rose by 1.85 dB against no pump, at an AM-PM of 0.4 degrees. So the varactors are large enough, and the shortfall is the pump itself. The self-pumped network delivers about a third of that amplitude, at a phase set by the varactors' own 2f0, and the loop that would raise it is the one that oscillates.
 
+## The ideal-pump bound, rerun
+
+`make ideal-pump` drives P from an ideal 2f0 source locked to the square of the drive, with the transformer's secondary cut so that E sees none of it, and compares the stepped sweep with the same source at zero amplitude (which holds P at VP). Its amplitude is 300 mV at -9 dBm of available drive and grows as the square of the drive. It ran on the schematic at tt after the collector tank was retuned for the detector taps, with the load coils at 78 pH, before any cell was drawn.
+
+| phase of the pump | IP1dB change | AM-PM up to IP1dB | pump at the pumped IP1dB |
+|---|---|---|---|
+| 0 deg | +1.46 dB | 1.4 deg | 300 mV |
+| 45 deg | +1.08 dB | 2.9 deg | 274 mV |
+| 90 deg | +0.12 dB | 2.6 deg | 220 mV |
+| 135 deg | -0.77 dB | 1.7 deg | 180 mV |
+| 180 deg | -1.17 dB | 0.7 deg | 163 mV |
+| 225 deg | -0.87 dB | 0.4 deg | 175 mV |
+| 270 deg | -0.04 dB | 1.2 deg | 211 mV |
+| 315 deg | +0.92 dB | 0.8 deg | 264 mV |
+
+The varactors give the 1 dB that the specification asks for with about 300 mV at the best phase, and about 1 dB at 45 or 315 degrees either side of it. The amplitude that gives exactly 1 dB at the best phase was not swept. If the change scales with the pump, as the phase sweep suggests, it is about 200 mV.
+
+## Where the 2f0 power is
+
+`make linearizer-sources` measures the sources of 2f0 at tt on the same schematic, in both pump states, with the stepped drive of the compression bench. The emitter bus is cut from the tank at 2f0 by a 1 uH choke that still carries its DC, for the open-circuit voltage, and shorted to VSS at 2f0 through 100 pF, for the short-circuit current. The collectors' common-mode current is the 2f0 sum of the currents in the two collector wires. The impedances are small-signal, at 120 GHz, from AC injections at the operating point: into the collectors in common mode as designed, into P with the transformer's secondary cut (so P sees the varactors, the switch and its wiring) and into the emitter bus cut from the tank.
+
+| input (pump on) | E open circuit | E source impedance | collectors' common mode, as designed | collectors' common mode, E shorted |
+|---|---|---|---|---|
+| -20 dBm | 2.7 mV | 5.3 - 0.2j ohm | 0.46 mA | 0.64 mA |
+| -13.5 dBm | 11.4 mV | 6.7 - 0.2j ohm | 1.06 mA | 1.77 mA |
+| -11.5 dBm | 18.1 mV | 7.7 - 0.2j ohm | 1.14 mA | 2.17 mA |
+| -10.2 dBm (IP1dB) | 24.6 mV | 8.4 ohm | 1.13 mA | 2.43 mA |
+| -9.5 dBm | 29.0 mV | 8.9 - 0.2j ohm | 1.13 mA | 2.58 mA |
+
+With the pump off (PUMP_EN low) E's source is almost the same (22.2 mV open circuit from 10.6 ohm at its IP1dB of -10.35 dBm), and the collectors' common-mode current is smaller (0.33 mA as designed, 1.09 mA with E shorted), because the switch shorts P.
+
+| load at 2f0 | pump on | pump off |
+|---|---|---|
+| collectors' common mode, as designed | 12.1 - 7.8j ohm (17.1 ohm in parallel) | 5.1 - 6.0j ohm (12.3 ohm in parallel) |
+| P with the secondary cut | 1.2 - 12.1j ohm, 110 fF at a Q of 10 (126 ohm in parallel) | 5.1 - 8.6j ohm (19.4 ohm in parallel) |
+| P as designed | 45.5 - 17.2j ohm | 15.4 - 2.8j ohm |
+| emitter bus cut from the tank | 10.3 + 3.2j ohm | 11.0 + 5.0j ohm |
+
+A lossless network can deliver to P at most the available power of a source. For E this is the open-circuit voltage squared over eight times the source resistance. For the collectors, which deliver their common-mode current as a current source into a node whose own loss is the parallel resistance above, it is that current squared times that resistance over eight. Across the 126 ohm that the varactors present at P in parallel, that power gives a pump voltage of the square root of twice the power times 126 ohm.
+
+| at the pump-on IP1dB (-10.2 dBm) | available power | largest pump on P |
+|---|---|---|
+| from E | 9 uW | 47 mV |
+| from the collectors' common mode | 13 uW | 56 mV |
+| from both, if they could be added | 22 uW | 73 mV |
+| needed by the ideal-pump bound | 357 uW | 300 mV |
+
+So the self-pumped network is short of the bound by a factor of about 16 in power and 4 in voltage, whatever network joins the sources to P. The shortfall is not the tank or the transformer. The pair compresses at its load line while its bases swing only a few Vt, so its 2f0 current is small and comes from a low impedance. At -5.5 dBm, 4.5 dB past IP1dB, E gives 75 mV open circuit and the bound from both sources reaches about 165 mV, still short.
+
+The drawn core makes this worse. The extracted varactors swing about 40% less capacitance than their schematic (varactor cell row), and the switch's off capacitance doubles, so P's load falls further. On the extracted core the emitter bus also carries 84 fF, which detunes any high-impedance tank at E (see the note on the extracted core's stability).
+
 ## What would close it
 
-The pump needs about three times more voltage at P, at a phase about 90 degrees (at 2f0) from the self-made one, without a loop gain near one in common mode. Two directions are open: a higher common-mode impedance at E (isolating the bases at 2f0 from the input match and from the collector-base capacitance, for example with a common-mode choke in the base feed), and damping of the collector common mode at 2f0 so the varactor path cannot close the loop.
+No passive network from the pair's own 2f0 sources can give P the pump that the varactors need, so a fourth attempt at the network would be wasted. The next design of the pump must take its power from a source that has it: a 2f0 drive made for the purpose (for example a small doubler driven from the input, or a dedicated common-mode amplifier on the collectors), sized for about 360 uW into P, with the switch placed where it turns that source off. Until then ip1db_delta and the band-edge rows stay on the pending list with their best figures.
