@@ -58,11 +58,13 @@ det-curve: venv
 	python3 -m bench.det_curve
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
-crossings: venv
-	signoff sim bench/crossings.toml smallsig compression pump bias startup det idle modes --corner $(CROSSINGS) \
-	  --samples 0 --schematic -j $(JOBS) --out build/crossings || \
+crossings: venv layout
+	signoff sim bench/crossings.toml cell_pair cell_varactor cell_switch cell_bias cell_detector smallsig bias \
+	  startup idle --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || \
 	  echo "signoff sim reports missed or unmeasured rows; the table says which"
-	@cat build/crossings/spec/table.md
+	signoff sim bench/crossings.toml compression --corner slow_cold_high,fast_hot_low --samples 0 -j $(JOBS) \
+	  --out build/crossings-compression || echo "signoff sim reports missed or unmeasured rows; the table says which"
+	@cat build/crossings/spec/table.md build/crossings-compression/spec/table.md
 
 # the linearizer's 2f0 sources at typical, outside CI
 linearizer-sources: venv

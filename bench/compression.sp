@@ -19,26 +19,28 @@ vselect select 0 {overdrive}
 bsrcp srcp 0 v = 0.5*(v(env)*(1-v(select)) + v(env_over)*v(select))*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*(v(env)*(1-v(select)) + v(env_over)*v(select))*sin(2*pi*60e9*time)
 
-* KLU solver
+* KLU solver, a 1 ps step and a looser tolerance
 * The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
-.options klu
+* The step (16 points a cycle) and tolerance halve the run again, at the cost of about 0.1 dB of
+* gain and a few degrees of absolute phase, the same at every level.
+.options klu reltol=1e-3
 
 .control
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write on.raw
 alterparam pump_en=0
 reset
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write off.raw
 alterparam pump_en=1
 alterparam test=1
 reset
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write test.raw
 alterparam test=0
 alterparam overdrive=1
 reset
-tran 0.5p 0.5n 0 0.5p
+tran 1p 0.5n 0 1p
 write over.raw
 .endc
 

@@ -14,7 +14,7 @@ from eurypa.errors import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 OUT = "build/det-curve"
 SIMULATION = ["signoff", "sim", "signoff/eurypa.toml", "det", "det_hold", "--corner", "tt", "--samples", "0",
-              "--at", "vdd=2.5", "--schematic", "-j", "2", "--out", OUT]
+              "--at", "vdd=2.5", "-j", "2", "--out", OUT]
 RUN = "tt_temp_25_vdd_2.5"
 
 
@@ -63,7 +63,7 @@ def main():
         "DET against output power at 60 GHz: the datasheet's fixed curve, generated, not edited by hand",
         "made by 'make det-curve', which runs python3 -m bench.det_curve, which runs",
         "  " + " ".join(SIMULATION),
-        f"from the typical schematic runs in {source} (tt, 2.5 V, 25 C), one row per level of bench/det.sp,",
+        f"from the typical runs of the drawn core in {source} (tt, 2.5 V, 25 C), one row per level of bench/det.sp,",
         "the end levels read after their long holds in bench/det_hold.sp; CI reads this file and never remakes it",
     ]
     det.write_curve(arguments.output, curve, comments)

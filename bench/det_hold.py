@@ -14,7 +14,7 @@ RAW = "det_hold.raw"
 
 # drive timeline, which bench/det_hold.sp follows
 LONG_HOLD = 10
-PUMP_LEVEL_DBM = -11.0
+PUMP_LEVEL_DBM = -7.0
 PUMP_SETTLE = 1.0e-9
 PUMP_HOLD = 1.5e-9
 PUMP_STATES = ("pump on before", "pump off", "pump on")

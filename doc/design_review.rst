@@ -163,3 +163,58 @@ Second review
      - The fixed curve and its check shared a short transient, so a slow DET filter would cancel between them while a tester reads settled DC.
      - The DET filter's time constant is 71 ps. The fixed curve is taken from settled levels, and the det bench holds its lowest and highest levels ten times longer and reports the change, 0.04 to 0.06 dB.
      - det bench; row det_settle
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed as built: every subcircuit, the bench parts, the compression and pump decks, the sign-off configuration and pending list, the README, the Makefile, CI and the design notes, with the pump bench run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Change
+     - Covered by
+   * - V1
+     - serious
+     - The pump at E is bounded by the drive at the bases, not by the tank. About 20 mV of 2f0 at IP1dB from a source of a few ohms cannot give the varactor node the roughly 300 mV that the ideal-pump bound needs.
+     - Measured, not redesigned. At the typical IP1dB, E gives 24.6 mV open circuit from 8.4 ohm and the collectors' common mode 2.4 mA into 17 ohm, 22 uW together against the 357 uW that 300 mV needs across the varactors' 126 ohm. No lossless network reaches the bound, so the next pump takes its power from a source of its own. Open: ip1db_delta stays pending with its best figure.
+     - design note on the linearizer attempts; ``make linearizer-sources`` and ``make ideal-pump``; row ip1db_delta
+   * - V2
+     - minor
+     - The collector tank was not retuned for the detector taps' 40 fF, which cost about 0.3 dB of gain at typical.
+     - Retuned on the schematic (78 pH, 16.2 dB at tt), then tuned again with the drawn core's extracted capacitance on the collectors.
+     - compression and smallsig at every corner; design note on the extracted core
+   * - V3
+     - minor
+     - The start-up deck read the overshoot through first-order Gear, about a fifth low.
+     - The three ramp runs give only the bias ratio; a fourth run with the supplies up steps the reference and reads the overshoot with second-order Gear, set after ``reset``.
+     - row bias_loop_overshoot; design note on the bias enable convergence
+   * - V4
+     - minor
+     - CI took about 32 minutes on 8 cores and det was 70% of its CPU time.
+     - det is split into the staircase alone and a separate hold and pump-toggle bench that runs only at the corners, not for the 30 mismatch samples, and its transient takes a 1 ps step. The idle state is its own short bench. See the CPU-time note for what the extracted core costs.
+     - design note on CPU time
+   * - V5
+     - minor
+     - Seven decks repeated the same preamble.
+     - ``bench/fixture.sp`` holds the supplies, reference sink, logic pins, source and balun, PA load and meter, through ``bench/supplies.sp``, which the small-signal deck includes alone because it wires the pins itself.
+     - every bench
+   * - V6
+     - minor
+     - The detector had a port, DET_EN, that carried nothing, and the top level had an inner node EN1 beside the pin EN.
+     - DET_EN is gone from the detector and from the control logic, whose and2 drove only that port. EN1 is now ETANK.
+     - the netlists; LVS of the detector
+   * - V7
+     - serious
+     - pump_cut misses 20 dB because the switch at P cannot cut a 2f0 that the varactors make themselves.
+     - Not redesigned yet, with V1: the switch moves with the pump's new source.
+     - row pump_cut (pending)
+   * - V8
+     - minor
+     - lv_stress was met by 40 mV.
+     - The device was the nor2b cell driving PUMP_OFF, rung below VSS by the pump through the switch's gate-drain capacitance. The switch gate is now fed through 5 kohm. The floor of the figure is VDDL itself (1.26 V), so only the ripple above it is the design's.
+     - row lv_stress; design note on sg13_lv stress; the crossings runs

@@ -7,10 +7,10 @@ xctrl EN PUMP_EN TEST BIAS_EN PUMP_OFF DET_OFF VDDL VSS eurypa_ctrl
 xbias IREF BIAS_EN VB VCAS VVAR VP IDET VCC VSS eurypa_bias
 
 * input match
-* The balun's leakage inductance and the choke's leakage tune out the bases with the 0.29 pF
+* The balun's leakage inductance and the choke's leakage tune out the bases with the 0.22 pF
 * cmim, which is also the DC block. No shunt element, so the bases float in common mode at 2f0.
-xcinp INP NIP cap_cmim w=14u l=14u
-xcinn INN NIN cap_cmim w=14u l=14u
+xcinp INP NIP cap_cmim w=12u l=12u
+xcinn INN NIN cap_cmim w=12u l=12u
 
 * base common-mode choke
 * Two 50 pH windings coupled at k = 0.6, each modelled as eurypa_coil is (Q = 15 at 60 GHz,
@@ -43,14 +43,15 @@ xdet CPD CND DET DET_OFF IDET VCC VSS eurypa_detector
 
 * collector loads and output match
 * Lc resonates the collector node; Cout and Lo with the PA's pad capacitance bring 50 ohm down to
-* about 36 ohm a side at the collector, the load line for 12 mA a side. The values are tuned with
-* the drawn pair's, varactors' and detector's extracted capacitance on the collectors.
-xlcp VCC CP VSS eurypa_coil l=28p f0=60g
-xlcn VCC CN VSS eurypa_coil l=28p f0=60g
+* about 18 ohm a side at the pair's collector ports, which holds the cascode's collector swing at
+* OP1dB within 1.6 V of Vce. The values are tuned with the drawn pair's, varactors' and
+* detector's extracted capacitance on the collectors.
+xlcp VCC CP VSS eurypa_coil l=36p f0=60g
+xlcn VCC CN VSS eurypa_coil l=36p f0=60g
 xcop CP OP1 cap_cmim w=34u l=34u
 xcon CN ON1 cap_cmim w=34u l=34u
-xlop OP1 OUTP VSS eurypa_coil l=120p f0=60g
-xlon ON1 OUTN VSS eurypa_coil l=120p f0=60g
+xlop OP1 OUTP VSS eurypa_coil l=75p f0=60g
+xlon ON1 OUTN VSS eurypa_coil l=75p f0=60g
 
 * supply decoupling
 xdcc VCC VSS cap_cmim w=50u l=50u

@@ -97,7 +97,7 @@ def test_unsettled_lowest_level_is_seen(tmp_path, curve_file, capsys):
     det_hold.main()
     found = figures_of(capsys.readouterr().out)
     # the curve's slope in dB per neper of DET is 10 / ln 10 * DET / (DET - 0.1)
-    held = law(-26 + GAIN_DB)
+    held = law(det_post.LEVELS_DBM[0] + GAIN_DB)
     slope = 10 / np.log(10) * held / (held - 0.1)
     assert found["det_settle_db"] == pytest.approx(slope * np.log((held + 0.01) / held), rel=0.01)
 

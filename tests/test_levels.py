@@ -9,8 +9,8 @@ import pytest
 from bench import compression
 
 ROOT = Path(__file__).resolve().parents[1]
-SWEEP_DBM = [-20.0] + list(np.arange(-13.5, -5.0, 1.0))
-BAND_DBM = [-20.0] + list(np.linspace(-13.0, -3.0, 9))
+SWEEP_DBM = [-20.0] + list(np.arange(-11.5, -3.0, 1.0))
+BAND_DBM = [-20.0] + list(np.linspace(-10.0, 2.0, 9))
 
 
 def envelope(path, source):

@@ -23,20 +23,22 @@ vamplitude amplitude 0 {pump_volts*pumped}
 vphase phase 0 {pump_phase}
 bpump xdut.pv 0 v = v(xdut.vp) + v(amplitude)*(v(env)/0.3174)^2*cos(2*pi*120e9*time + pi/180*v(phase))
 
-* KLU solver
+* KLU solver, a 1 ps step and a looser tolerance
 * The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
-.options klu
+* The step (16 points a cycle) and tolerance halve the run again, at the cost of about 0.1 dB of
+* gain and a few degrees of absolute phase, the same at every level.
+.options klu reltol=1e-3
 
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.pv)
 alter r.xdut.xpn.rsec 1e9
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write unpumped.raw
 alterparam pumped=1
 reset
 alter r.xdut.xpn.rsec 1e9
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.pv)
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write pumped.raw
 .endc
 

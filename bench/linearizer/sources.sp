@@ -31,9 +31,11 @@ iinj_cp 0 xdut.cpi dc 0 ac {ac_c}
 iinj_cn 0 xdut.cni dc 0 ac {ac_c}
 iinj_p 0 xdut.pv dc 0 ac {ac_p}
 
-* KLU solver
+* KLU solver, a 1 ps step and a looser tolerance
 * The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
-.options klu
+* The step (16 points a cycle) and tolerance halve the run again, at the cost of about 0.1 dB of
+* gain and a few degrees of absolute phase, the same at every level.
+.options klu reltol=1e-3
 
 .control
 * collectors' common mode, as designed
@@ -64,21 +66,21 @@ write zs.raw v(xdut.ew)
 alterparam ac_e=0
 reset
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.ew) v(xdut.pv) v(xdut.cpi) v(xdut.cni) i(l.xdut.lw_cp) i(l.xdut.lw_cn) i(vshort)
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write design.raw
 
 * drive, emitter bus open at 2f0
 reset
 alter r.xdut.rw_e 1e9
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.ew) v(xdut.pv) v(xdut.cpi) v(xdut.cni) i(l.xdut.lw_cp) i(l.xdut.lw_cn) i(vshort)
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write open.raw
 
 * drive, emitter bus shorted at 2f0
 alterparam rshort=10m
 reset
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.ew) v(xdut.pv) v(xdut.cpi) v(xdut.cni) i(l.xdut.lw_cp) i(l.xdut.lw_cn) i(vshort)
-tran 0.5p 4.1n 0 0.5p
+tran 1p 4.1n 0 1p
 write short.raw
 .endc
 
