@@ -13,7 +13,7 @@ PUMP_VOLTS ?= 0.3
 PUMP_PHASES ?= 0,45,90,135,180,225,270,315
 BENCHES := compression smallsig det det_hold bias startup pump modes idle band
 
-.PHONY: main test venv pytest layout signoff pending det-curve plots crossings linearizer-sources ideal-pump clean $(BENCHES)
+.PHONY: main test venv pytest layout core-png signoff pending det-curve plots crossings linearizer-sources ideal-pump clean $(BENCHES)
 
 # typical-corner chain and its results table
 main: venv
@@ -37,6 +37,10 @@ pytest: venv
 # the drawn core cells, into build/layout: make layout CELLS=eurypa_pair,eurypa_varactor
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -r layout/core.py
+
+# the picture of the drawn core in doc/, generated from the floorplan
+core-png:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -rd png=doc/core.png -r layout/core.py
 
 signoff: venv layout
 	@for config in signoff/*.toml; do \

@@ -17,10 +17,10 @@ FREQUENCY = 60e9
 
 # drive timeline, which bench/det.sp follows
 FIRST = 0.1e-9
-LEVEL_TIME = 0.6e-9
+LEVEL_TIME = 0.8e-9
 ANALYSED_TIME = 0.15e-9
-PRE_LEVEL_DBM = -26.0
-LEVELS_DBM = np.arange(-25.0, -8.0)
+PRE_LEVEL_DBM = -25.0
+LEVELS_DBM = np.arange(-24.0, -7.0)
 DRIVE_TOLERANCE_DB = 0.05
 
 

@@ -8,19 +8,19 @@ vpump pump_drive 0 {vddl}
 vtest test_drive 0 {vddl}
 
 * staircase
-* Peak open-circuit voltage for -26 dBm, then -25 to -9 dBm in 1 dB steps of 0.6 ns.
+* Peak open-circuit voltage for -25 dBm, then -24 to -8 dBm in 1 dB steps of 0.8 ns.
 * bench/det.py reads the same timeline.
 venv env 0 pwl(
-+ 0.000n 0.00000 0.100n 0.00000 0.110n 0.04483 0.700n 0.04483
-+ 0.710n 0.05030 1.300n 0.05030 1.310n 0.05643 1.900n 0.05643
-+ 1.910n 0.06332 2.500n 0.06332 2.510n 0.07105 3.100n 0.07105
-+ 3.110n 0.07972 3.700n 0.07972 3.710n 0.08944 4.300n 0.08944
-+ 4.310n 0.10036 4.900n 0.10036 4.910n 0.11260 5.500n 0.11260
-+ 5.510n 0.12634 6.100n 0.12634 6.110n 0.14176 6.700n 0.14176
-+ 6.710n 0.15905 7.300n 0.15905 7.310n 0.17846 7.900n 0.17846
-+ 7.910n 0.20024 8.500n 0.20024 8.510n 0.22467 9.100n 0.22467
-+ 9.110n 0.25208 9.700n 0.25208 9.710n 0.28284 10.300n 0.28284
-+ 10.310n 0.31735 10.900n 0.31735)
++ 0.000n 0.00000 0.100n 0.00000 0.110n 0.05030 0.900n 0.05030
++ 0.910n 0.05643 1.700n 0.05643 1.710n 0.06332 2.500n 0.06332
++ 2.510n 0.07105 3.300n 0.07105 3.310n 0.07972 4.100n 0.07972
++ 4.110n 0.08944 4.900n 0.08944 4.910n 0.10036 5.700n 0.10036
++ 5.710n 0.11260 6.500n 0.11260 6.510n 0.12634 7.300n 0.12634
++ 7.310n 0.14176 8.100n 0.14176 8.110n 0.15905 8.900n 0.15905
++ 8.910n 0.17846 9.700n 0.17846 9.710n 0.20024 10.500n 0.20024
++ 10.510n 0.22467 11.300n 0.22467 11.310n 0.25208 12.100n 0.25208
++ 12.110n 0.28284 12.900n 0.28284 12.910n 0.31735 13.700n 0.31735
++ 13.710n 0.35608 14.500n 0.35608)
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 
@@ -32,7 +32,7 @@ bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(det)
-tran 1p 10.9n 0 1p
+tran 1p 14.5n 0 1p
 write det.raw
 .endc
 

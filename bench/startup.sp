@@ -13,19 +13,19 @@ vtest test_drive 0 0
 vsrcp srcp 0 0
 vsrcn srcn 0 0
 
-* first-order Gear integration, stricter pivoting
-* Both are needed for the npn13G2 model to converge as the bias enables during the ramps.
-* Backward Euler damps ringing, so the step pass at the end, with the supplies already up,
-* goes back to second-order Gear to read the overshoot. The option is set after reset,
-* because reset restores the deck's own options.
-.options method=gear maxord=1 pivrel=0.01
+* first-order Gear integration, stricter pivoting, KLU solver
+* The first two are needed for the npn13G2 model to converge as the bias enables during the
+* ramps, and KLU factors the extracted cells' matrix faster. Backward Euler damps ringing, so the
+* step pass at the end, with the supplies already up, goes back to second-order Gear to read the
+* overshoot. The option is set after reset, because reset restores the deck's own options.
+.options method=gear maxord=1 pivrel=0.01 klu
 
 * three supply orders, then a 10% step of the reference
 * The pair current is the current of Lf in the pump network, which carries the whole emitter
 * current of the pair to RE in DC.
 .control
 save l.xdut.xpn.lf#branch i(vsense)
-tran 10n 206u 0 20n
+tran 10n 120u 0 20n
 write together.raw
 alterparam vddl_start=101u
 reset

@@ -797,9 +797,24 @@ def draw_floorplan():
     return layout, core
 
 
-# draw each cell in turn, or those named by -rd cells=a,b, then the floorplan
+def picture(path):
+    """A PNG of the floorplan, device labels hidden."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(OUT / "eurypa_core.gds"), True)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(str(path), 1200, 800)
+    print(f"wrote {path}")
+
+
+# draw each cell in turn, or those named by -rd cells=a,b, then the floorplan and its picture (-rd png=file)
 chosen = globals().get("cells", "") or ",".join(DRAWN)
 for name in chosen.split(","):
     DRAWN[name]().write()
 if set(DRAWN) <= {path.stem for path in OUT.glob("*.gds")}:
     draw_floorplan()
+if globals().get("png"):
+    picture(ROOT / png)
