@@ -74,15 +74,18 @@ def det_at(output_dbm, det_v, power_dbm):
     return float(PchipInterpolator(output_dbm, det_v)(power_dbm))
 
 
-def main():
+def read_run(raw, readings):
+    """The fixed curve and every reading of the run in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         raise MeasurementError("the environment variable SIGNOFF_DIR is not set")
+    plot = rawfile.read_plot(Path(folder) / raw, "time")
+    return det.read_curve(CURVE), {reading.name: measure(plot, reading) for reading in readings}
 
+
+def main():
     # read the run and the fixed curve
-    plot = rawfile.read_plot(Path(folder) / RAW, "time")
-    curve = det.read_curve(CURVE)
-    readings = {reading.name: measure(plot, reading) for reading in timeline()}
+    curve, readings = read_run(RAW, timeline())
     staircase = [readings[f"level {index}"] for index in range(len(LEVELS_DBM))]
     output_dbm = np.array([reading.output_dbm for reading in staircase])
     det_v = np.array([reading.det_v for reading in staircase])

@@ -1,13 +1,10 @@
 """DET hold and pump-toggle bench figures"""
 
-import os
-from pathlib import Path
-
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bench.det import CURVE, LEVEL_TIME, LEVELS_DBM, PRE_LEVEL_DBM, measure, readings_of
-from eurypa import det, figures, rawfile
+from bench.det import LEVEL_TIME, LEVELS_DBM, PRE_LEVEL_DBM, read_run, readings_of
+from eurypa import figures
 from eurypa.errors import MeasurementError
 
 RAW = "det_hold.raw"
@@ -55,14 +52,8 @@ def slope_db(curve, det_v):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        raise MeasurementError("the environment variable SIGNOFF_DIR is not set")
-
     # read the run and the fixed curve
-    plot = rawfile.read_plot(Path(folder) / RAW, "time")
-    curve = det.read_curve(CURVE)
-    readings = {reading.name: measure(plot, reading) for reading in timeline()}
+    curve, readings = read_run(RAW, timeline())
 
     # compare one level with ten at each end
     settle = []

@@ -18,10 +18,11 @@ vdrive drive_level 0 {0.1122*drive}
 bsrcp srcp 0 v = v(drive_level)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -v(drive_level)*sin(2*pi*60e9*time)
 
-* KLU solver, a 1 ps step and a looser tolerance
+* KLU solver, a 1 ps step and a looser tolerance for the driven pass
 * The extracted cells' coupling capacitors fill the matrix, which KLU factors several times faster.
-* The step (16 points a cycle) and tolerance halve the run again, at the cost of about 0.1 dB of
-* gain and a few degrees of absolute phase, the same at every level.
+* The step (16 points a cycle) and tolerance halve the run again. The undriven EN passes go back
+* to the default solver and tolerance, because KLU stopped on a timestep too small as the bias
+* woke at ss_cold, and they are short in steps anyway.
 .options klu reltol=1e-3
 
 .control
@@ -36,6 +37,7 @@ alterparam pump_step=0
 alterparam test_step=0
 alterparam drive=0
 reset
+option sparse reltol=1e-4
 save v(xdut.ei) i(l.xdut.xpn.lf) v(en)
 tran 20p 1u 0 0.5n
 write wake.raw
@@ -44,6 +46,7 @@ write wake.raw
 alterparam en_start=1
 alterparam en_end=0
 reset
+option sparse reltol=1e-4
 save v(xdut.ei) i(l.xdut.xpn.lf) v(en)
 tran 20p 500n 0 0.5n
 write sleep.raw

@@ -66,14 +66,20 @@ def find_step(time, reference):
     return time[below[-1] + 1]
 
 
-def response(time, pair, reference):
-    """Pair current before and after the reference step, its peak, and the step taken."""
+def vectors(time, pair, reference):
+    """The three waveforms as float arrays of one length, all finite."""
     time, pair, reference = (np.asarray(vector, dtype=float) for vector in (time, pair, reference))
     if not (time.ndim == 1 and time.shape == pair.shape == reference.shape and len(time) > 2):
         raise MeasurementError(f"time, pair and reference currents must be vectors of one length, not "
                                f"{time.shape}, {pair.shape} and {reference.shape}")
     if not (np.all(np.isfinite(pair)) and np.all(np.isfinite(reference))):
         raise MeasurementError("a pair or reference current is not a finite number")
+    return time, pair, reference
+
+
+def response(time, pair, reference):
+    """Pair current before and after the reference step, its peak, and the step taken."""
+    time, pair, reference = vectors(time, pair, reference)
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
 
@@ -123,12 +129,7 @@ def step_response(time, pair, reference, step_time, stop, pair_before, reference
 
 def settled_ratio(time, pair, reference):
     """Pair current over its design value, averaged over the last WINDOW of a ramp run."""
-    time, pair, reference = (np.asarray(vector, dtype=float) for vector in (time, pair, reference))
-    if not (time.ndim == 1 and time.shape == pair.shape == reference.shape and len(time) > 2):
-        raise MeasurementError(f"time, pair and reference currents must be vectors of one length, not "
-                               f"{time.shape}, {pair.shape} and {reference.shape}")
-    if not (np.all(np.isfinite(pair)) and np.all(np.isfinite(reference))):
-        raise MeasurementError("a pair or reference current is not a finite number")
+    time, pair, reference = vectors(time, pair, reference)
     pair_end = window(time, pair, time[-1] - WINDOW, time[-1])
     reference_end = np.mean(window(time, reference, time[-1] - WINDOW, time[-1]))
     if reference_end < 0.5 * DESIGN_REFERENCE:

@@ -51,7 +51,6 @@ def curve_file(tmp_path, monkeypatch):
     path = tmp_path / "curve.csv"
     det.write_curve(path, det.Curve(power, law(power)))
     monkeypatch.setattr(det_post, "CURVE", path)
-    monkeypatch.setattr(det_hold, "CURVE", path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return path
 

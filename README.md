@@ -7,16 +7,20 @@ Every block is a transistor-level SPICE subcircuit on the kit's devices and is s
 ## Block diagram
 
 ```
- INP/INN ── 2 pF ── 12 pH ──┬─ B ─[ Q1/Q2 + Q3/Q4 cascode ]─ C ─┬─ 1.7 pF ── 102 pH ── OUTP/OUTN
-        VB ── 1 kohm rppd ──┘               │ E                 ├─ 91 pH load coil ── VCC
-                                            │                   ├─ 380 fF ── varactor gates
-                                            │                   └─ 80 fF taps ── detector ── DET
-                     Lf ∥ Cf ── RE ∥ CE ────┤
-                     Lf coupled to a 6 pH secondary ── P (varactor sources and drains)
-                     P ── 1 pF ── pump switch ── VSS, closed by PUMP_OFF
+ INP/INN ── 0.22 pF ── common-mode choke (2 x 50 pH, k = 0.6, 25 ohm across each) ──┬─ B ─[ Q1/Q2 + Q3/Q4 cascode ]─ C ─┬─ 1.7 pF ── 75 pH ── OUTP/OUTN
+                                                                 VB ── 1 kohm rppd ──┘              │ E                 ├─ 36 pH load coil ── VCC
+                                                                                                    │                   ├─ 380 fF ── varactor gates
+                                                                                                    │                   └─ 80 fF taps ── detector ── DET
+                                                                 Lf ∥ Cf ── RE ∥ CE ────────────────┤
+                                                                 Lf coupled to a 6 pH secondary ── P (varactor sources and drains)
+                                                                 P ── 1 pF ── pump switch ── VSS, closed by PUMP_OFF
  IREF ── bias mirror ── VB, VCAS, VVAR, VP, IDET
- EN, PUMP_EN, TEST ── control logic on VDDL ── BIAS_EN, PUMP_OFF, DET_EN, DET_OFF
+ EN, PUMP_EN, TEST ── control logic on VDDL ── BIAS_EN, PUMP_OFF, DET_OFF
 ```
+
+The pair, the varactors, the pump switch, the bias mirror and the detector are drawn (the core, `layout/core.py`), and every sign-off run simulates them from their extraction. The coils, the tank, the choke, the input and output networks and the control logic stay schematic, with estimated wires between the cells and inductance for the pair's long buses.
+
+![The drawn core in its floorplan](doc/core.png)
 
 ## Results
 
@@ -85,9 +89,9 @@ The plot is drawn by `make plots` from the typical compression run of `make main
 
 ## Running it
 
-You need these tools on the machine: `signoff` (the project's sign-off command), ngspice-45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, GNU make and patch. The make targets install numpy, scipy, scikit-rf, pytest and matplotlib, at the versions pinned in `requirements.txt`, into `.venv`.
+You need these tools on the machine: `signoff` (the project's sign-off command), ngspice-45, KLayout 0.30 with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) with its ngspice models and KLayout PCells, Python 3.11 with `venv`, GNU make and patch. The make targets install numpy, scipy, scikit-rf, pytest and matplotlib, at the versions pinned in `requirements.txt`, into `.venv`.
 
-Run the typical-corner chain and print its results table:
+Run the typical-corner chain on the drawn core and print its results table:
 
     make main
 
@@ -95,20 +99,30 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-The DET fixed curve in `data/det_curve.csv` was made once by `make det-curve` from a typical schematic run, and the benches only read it. `make plots` redraws the PNG plots in `doc/` from the last `make main`.
-
-`make test` runs pytest on the measurement code, then `signoff run` on each configuration in `signoff/` at every corner, with the mismatch samples and the planted faults, and prints `signoff/pending`. One bench at one corner runs with `make compression CORNER=ss_hot` (also `smallsig`, `det`, `startup`, `pump`, `modes` and `band`).
+`make test` runs pytest on the measurement code, draws the core into `build/layout` (`make layout`), then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `signoff/eurypa.toml` runs every bench at every corner on the extracted core, with the mismatch samples and the planted circuit fault. Each drawn cell has its own configuration of kind analog (`signoff/eurypa_pair.toml` and the four like it), which checks its DRC, LVS and extraction and holds one row of that cell alone; the pair's also plants the layout fault. One bench at one corner runs with `make compression CORNER=ss_hot` (also `smallsig`, `det`, `det_hold`, `bias`, `startup`, `pump`, `modes`, `idle` and `band`).
 
 The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is signed off. While any row, cell or fault is still open, the run ends `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its measured figure or the reason it is open.
+
+These targets run outside CI and record their results in `doc/notes/`:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | each drawn cell's bench, smallsig, bias, startup and idle at the crossings of the ranges, and compression at two of them |
+| `make linearizer-sources` | the 2f0 sources of the linearizer at typical, in both pump states |
+| `make ideal-pump` | the IP1dB change with an ideal pump at P (`PUMP_VOLTS`, `PUMP_PHASES`) |
+| `make det-curve` | the DET fixed curve in `data/det_curve.csv`, from the typical run of the drawn core; CI only reads it |
+| `make plots` | the PNG plots in `doc/` from the last `make main` |
+| `make core-png` | the picture of the drawn core in `doc/core.png` |
 
 ## Where things are
 
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a block: `eurypa.sp` (top), `pair.sp`, `varactor.sp`, `pump_switch.sp`, `bias.sp`, `detector.sp`, `pump_network.sp`, `coil.sp`, `ctrl.sp` |
-| `bench/` | ngspice decks, their post scripts, and the bench parts (balun, PA load, reference sink) |
+| `layout/` | `core.py`, the KLayout script that draws the five core cells and places them in the floorplan |
+| `bench/` | ngspice decks, their post scripts, the bench fixture and parts (balun, PA load, reference sink); `bench/cells/` holds each drawn cell's own bench, `bench/linearizer/` the analysis runs |
 | `eurypa/` | measurement code: raw files, whole-cycle DFT, compression, stability, DET error, device stress |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `data/` | the DET fixed curve |
-| `doc/` | the design review table and the design notes, one for each design failure met |
-| `tests/` | pytest tests, their inputs (`tests/cases/`) and the planted fault patches (`tests/faults/`) |
+| `doc/` | the design review table, the design notes (one for each design failure met), and the plots |
+| `tests/` | pytest tests, which make their own synthetic inputs, and the planted fault patches (`tests/faults/`) |
