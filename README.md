@@ -24,46 +24,49 @@ The pair, the varactors, the pump switch, the bias mirror and the detector are d
 
 ## Results
 
-Every figure is from the schematic; no layout is drawn yet and the model is not built. The typical column comes from `make main` (tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V). The worst column comes from `make test`, whose `signoff run` covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples of DET at typical.
+The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on this tree (`signoff run signoff/eurypa.toml`), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model is not built.
 
-| row | limit | typical | worst, where | status |
-|---|---|---|---|---|
-| gain at 60 GHz, -20 dBm in, pump on | at least 6 dB | 15.85 dB | 11.89 dB, ss_hot | met |
-| least gain, 57 to 64 GHz | at least 6 dB | 15.30 dB | 10.73 dB, ss_hot | met |
-| OP1dB at 60 GHz | at least 2 dBm | 4.74 dBm | 4.07 dBm, ss_hot | met |
-| OP1dB, stretch | at least 4 dBm | 4.74 dBm | | met at typical |
-| IP1dB, pump on minus pump off | at least 1 dB | 0.22 dB | 0.17 dB, ff_cold | open |
-| AM-PM up to IP1dB | at most 8 deg | 0.75 deg | 1.42 deg, ss_hot | met |
-| DET against the fixed curve, -8 to +2 dBm out | at most 2 dB | 0.10 dB | 0.77 dB, ff_cold, 2.375 V | met |
-| the same, 30 mismatch samples | at most 2 dB | | 1.01 dB, sample 26 | met |
-| Rollett K, differential, 1 to 120 GHz | above 1 | 2.46 | 1.88, ff_cold | met |
-| Rollett K, common mode, 1 to 120 GHz | above 1 | 1.41 | 1.24, ff_cold | met |
-| DC power, normal mode | at most 100 mW | 66.5 mW | | met (typical only) |
-| largest HBT Vce up to OP1dB, 2.625 V | at most 1.6 V | 1.37 V | 1.48 V, ss_hot | met |
-| largest sg13_lv voltage up to OP1dB, 2.625 V, 1.26 V | at most 1.32 V | 1.28 V | 1.28 V, ss_cold | met |
-| pair current after the supply ramps, over design | 0.8 to 1.2 | 1.005 | 1.012, ss_cold | met |
-| overshoot after a 10% step of IREF | at most 20% | 0% | 0%, ss_cold | met |
-| model OP1dB against the transistors | at most 1 dB | | | not built |
+| row | limit | schematic, typical | extracted, typical | extracted, worst, where | status |
+|---|---|---|---|---|---|
+| gain at 60 GHz, -20 dBm in, pump on | at least 6 dB | 12.79 dB | 13.77 dB | 9.97 dB, ss_hot | met |
+| least gain, 57 to 64 GHz | at least 6 dB | 11.29 dB | 12.34 dB | 8.26 dB, ss_hot | met |
+| OP1dB at 60 GHz | at least 2 dBm | 3.66 dBm | 6.03 dBm | 5.12 dBm, ss_hot | met |
+| OP1dB, stretch | at least 4 dBm | 3.66 dBm | 6.03 dBm | | met at typical |
+| IP1dB, pump on minus pump off | at least 1 dB | -0.20 dB | -0.06 dB | -0.07 dB, ss_cold | open |
+| AM-PM up to IP1dB | at most 8 deg | 0.62 deg | 0.34 deg | 1.12 deg, ss_cold | met |
+| DET against the fixed curve, -8 to +2 dBm out | at most 2 dB | 0.65 dB | 0.00 dB | 1.06 dB, ff_cold, 2.375 V | met |
+| the same, 30 mismatch samples | at most 2 dB | | | 0.63 dB, sample 7 | met |
+| Rollett K, differential, 1 to 120 GHz | above 1 | 4.99 | 2.12 | 1.58, ff_cold | met |
+| Rollett K, common mode, 1 to 120 GHz | above 1 | 2.01 | 1.74 | 1.39, ff_cold | met |
+| DC power, normal mode | at most 100 mW | 66.6 mW | 65.6 mW | | met (typical only) |
+| largest HBT Vce up to OP1dB, 2.625 V | at most 1.6 V | 1.40 V | 1.42 V | 1.48 V, ss_hot | met |
+| largest sg13_lv voltage up to OP1dB, 2.625 V, 1.26 V | at most 1.32 V | 1.27 V | 1.26 V | 1.27 V, ss_hot | met |
+| pair current after the supply ramps, over design | 0.8 to 1.2 | 1.012 | 1.012 | 1.018, ss_cold | met |
+| overshoot after a 10% step of IREF | at most 20% | 0% | 0% | 0%, ss_cold | met |
+| model OP1dB against the transistors | at most 1 dB | | | | not built |
 
-The project adds rows of its own, from the design review:
+The DET curve was made from the extracted core at typical, which is why the schematic reads 0.65 dB from it: the drawn base wiring takes about 16% of the detector's tap.
 
-| row | limit | typical | worst, where | status |
-|---|---|---|---|---|
-| pump cut at P by PUMP_EN | at least 20 dB | 9.1 dB | 7.1 dB, ss_hot | open |
-| mu, both modes, both pump states, 1 to 200 GHz | above 1 | 1.021 | 1.019, ff_cold | met |
-| IP1dB difference at 57 and 64 GHz | at least 1 dB | 0.08 and 0.23 dB | 0.01 dB, ff_cold, 57 GHz | open |
-| AM-PM at 57 and 64 GHz | at most 8 deg | 0.41 and 1.25 deg | 1.47 deg, ss_hot, 64 GHz | met |
-| idle current, EN low, 2.625 V | at most 20 uA | 16.3 uA | 18.3 uA, ff_cold | met |
-| largest sg13_lv voltage, EN low | at most 1.32 V | 1.26 V | 1.26 V | met |
-| recovery after EN, PUMP_EN or TEST changes | at most 500 ns | 102 ns | 119 ns, ss_cold | met |
-| DET change with ten times longer holds | at most 0.1 dB | 0.057 dB | 0.057 dB, tt | met |
-| DET against output when PUMP_EN toggles | at most 0.25 dB | 0.17 dB | 0.20 dB, ff_cold | met |
+The project adds rows of its own, from the design reviews:
 
-At +4 dBm of input the largest Vce is 1.70 V at typical (`make main`, compression, overdrive pass), which the datasheet will give with the absolute maximum input.
+| row | limit | schematic, typical | extracted, typical | extracted, worst, where | status |
+|---|---|---|---|---|---|
+| pump cut at P by PUMP_EN | at least 20 dB | 3.2 dB | -3.7 dB | -4.2 dB, ff_cold | open |
+| mu, both modes, both pump states, 1 to 200 GHz | above 1 | 1.027 | 1.021 | 1.021, ff_cold | met |
+| IP1dB difference at 57 and 64 GHz | at least 1 dB | -0.24 and 0.04 dB | -0.01 and 0.02 dB | -0.08 dB, ff_cold, 64 GHz | open |
+| AM-PM at 57 and 64 GHz | at most 8 deg | 0.90 and 0.36 deg | 0.50 and 0.18 deg | 1.43 deg, ss_cold, 57 GHz | met |
+| idle current, EN low, 2.625 V | at most 20 uA | 16.3 uA | 16.3 uA | 18.3 uA, ff_cold | met |
+| largest sg13_lv voltage, EN low | at most 1.32 V | 1.26 V | 1.26 V | 1.26 V | met |
+| recovery after EN, PUMP_EN or TEST changes | at most 500 ns | 27 ns | 27 ns | 31 ns, ss_cold | met |
+| pair current from the mirror, 30 mismatch samples | 0.8 to 1.2 | | | 1.043, sample 13 | met |
+| DET change with ten times longer holds | at most 0.1 dB | 0.018 dB | 0.037 dB | 0.052 dB, ss_hot, 2.625 V | met |
+| DET against output when PUMP_EN toggles | at most 0.25 dB | 0.021 dB | 0.027 dB | 0.049 dB, ff_cold, 2.375 V | met |
+
+At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), which the datasheet will give with the absolute maximum input. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
 ![Gain and AM-PM against input power at typical](doc/compression.png)
 
-The plot is drawn by `make plots` from the typical compression run of `make main`. The linearizer moves IP1dB by only about 0.2 dB. Its three attempts and the bound that an ideal pump gives are in `doc/notes/linearizer-attempts.md`.
+The plot is drawn by `make plots` from the typical compression run of the extracted core. On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong way. Its three attempts, the ideal-pump bound and the measured 2f0 sources, which show why no network from the pair's own second harmonic can pump the varactors, are in `doc/notes/linearizer-attempts.md`.
 
 ## Ports
 

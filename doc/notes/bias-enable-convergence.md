@@ -11,7 +11,7 @@ At the failing time point every HBT of the bias is off, with the reference's Vce
 ## Fix
 
 1. xm_keep gives the enable level shifter 0.13 to 0.16 V of hysteresis, so the bias enables in one edge. The threshold for enabling is 0.74 to 0.89 V of BIAS_EN over the corners, below the 1.14 V that VDDL guarantees.
-2. The start-up deck sets `.options method=gear maxord=1 pivrel=0.01`. With these the bench converged in all three orders at the four corners with step limits of 10, 20, 30 and 50 ns, and at both supply extremes with 20 ns.
+2. The start-up deck sets `.options method=gear maxord=1 pivrel=0.01`. With these the bench converged in all three orders at the four corners with step limits of 10, 20, 30 and 50 ns, and at both supply extremes with 20 ns. On the extracted core it also uses KLU, with which it converged at the four corners and the four crossings.
 3. The ramps start from 1 mV, with which the first operating point converges at every corner.
 
 ## Attempts

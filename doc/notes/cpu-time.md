@@ -1,17 +1,30 @@
 # CPU time of the benches
 
-The times below are the wall time of each ngspice run and its post script in one whole `signoff run` (the CI job), on 8 cores with eight runs at a time, so each run shared the machine with seven others. The typical column is the run at tt, 2.5 V (25 C for det). A run alone was about a third faster (det at tt took 143 s alone against 195 s here).
+The times below come from one whole `.ci/run` on a clean clone of this tree, on this machine (8 cores of an Intel Xeon at 2.0 GHz), with every bench simulating the extracted core. Each is the wall time of one ngspice run with its post script, from the moment signoff wrote its deck to its last file, with eight runs at a time, so a run's wall time is its CPU time. The typical column is the run at tt, 2.5 V (25 C and 2.5 V for det and det_hold).
 
 | bench | runs in CI | typical run | median run | CPU-minutes |
 |---|---|---|---|---|
-| compression (pump on, pump off, TEST high, +4 dBm overdrive) | 8 | 119 s | 148 s | 19.9 |
-| band (57 and 64 GHz, both pump states) | 4 | 173 s | 167 s | 12.2 |
-| det (26.3 ns, 17 levels, two long holds, a pump toggle) | 42 | 195 s | 217 s | 151.5 |
-| modes (steps while driven, wake, sleep, idle) | 8 | 145 s | 169 s | 23.3 |
-| pump (pump on, pump off) | 4 | 85 s | 81 s | 6.0 |
-| smallsig (AC and two four-port S-parameter sweeps) | 4 | 2 s | 2 s | 0.1 |
-| startup (three supply orders, 206 us each) | 4 | 71 s | 70 s | 5.1 |
+| det (17 levels of 0.8 ns, 14.5 ns) | 42 | 217 s | 230 s | 164.3 |
+| det_hold (both ends held ten levels, PUMP_EN toggle, 21.7 ns) | 12 | 367 s | 362 s | 71.9 |
+| compression (pump on, pump off, TEST high, +4 dBm overdrive) | 8 | 232 s | 277 s | 36.0 |
+| startup (three supply orders, then the reference step) | 4 | 384 s | 377 s | 25.2 |
+| band (57 and 64 GHz, both pump states) | 4 | 335 s | 353 s | 24.3 |
+| modes (steps while driven, wake, sleep) | 4 | 299 s | 310 s | 20.6 |
+| pump (pump on, pump off) | 4 | 142 s | 145 s | 9.9 |
+| bias (operating point, 30 mismatch samples) | 30 | | 4 s | 2.1 |
+| smallsig (AC and two four-port sweeps) | 4 | 12 s | 12 s | 0.9 |
+| idle (EN low) | 4 | 11 s | 10 s | 0.8 |
 
-The spec check took 1779 s of wall time and 218 CPU-minutes, and the planted fault 94 s more. With the pip install and pytest, the whole CI job took 31.7 minutes, about the 30 minutes that CI aims at. The 42 runs of det (four process corners at three supplies, and 30 mismatch samples at typical) are 70% of the CPU time, so det is the bench to shorten first: its 26.3 ns transient is set by 17 levels of 0.6 ns, two holds ten levels long and the pump toggle.
+The runs add up to 356 CPU-minutes. The spec check of `signoff/eurypa.toml` took 2823 s of wall time, its planted fault 29 s, the five configurations of the drawn cells about a minute each with DRC, LVS, extraction, their rows and the layout fault, and the whole job with the pip install, pytest and the layout 50.4 minutes (344 CPU-minutes of user time), against the 30 minutes that CI aims at and the 120 at which a landing fails.
 
-The architecture estimated about 130 CPU-minutes for the same set. The difference is det (about 145 s a run alone against the 75 s planned, with 17 levels instead of 12), compression (four transients instead of three), and the band bench, which the plan did not have.
+## Where it went
+
+On this machine the first circuit's CI took over 60 minutes, with det runs of 550 to 710 s on the schematic (the second review's run). The extracted core alone is about 2.6 times slower per step than the schematic with the default solver: the finger-by-finger MOS devices and the 1,300 coupling capacitors of the five cells fill the matrix, which that solver factors slowly (1.3 ns of the compression transient at tt, 64 s against 25 s). Eight runs at a time slow each by a further 1.5 times. Three changes more than paid for that:
+
+| change | effect |
+|---|---|
+| the KLU solver in every 60 GHz transient and the start-up deck | factoring about seven times faster, the whole run about two times |
+| a 1 ps step and a relative tolerance of 1e-3 in the 60 GHz transients, where 0.5 ps and 1e-4 left the step at about 0.45 ps | half the steps; 0.13 dB less gain and 5 degrees of absolute phase on a 1.3 ns check at tt, the same at every level |
+| det split into the staircase (det), for the 30 mismatch samples, and the holds and toggle (det_hold), at the corners only | the mismatch samples no longer run the 12.9 ns of holds and toggle |
+
+The DET levels grew from 0.6 to 0.8 ns to keep det_settle met on the extracted core, which costs a third more of det. det and det_hold are still two thirds of the CPU time, because the locked rows ask for DET at every process and supply corner and over 30 mismatch samples, each a transient of the whole IP at 60 GHz. The 150 CPU-minutes asked for were counted on a faster machine than this one, where the first circuit's 218 were measured, so the two tables cannot be set side by side. On this machine the job is shorter than the first circuit's, but it does not reach 30 minutes on 8 cores.

@@ -20,7 +20,7 @@ The transformer from the tank to P was not the cause (mu_cm stayed below -1 with
 
 1. The cascode node is no longer shared: each common-base unit sits on its own common-emitter unit, joined by a short Metal2 strap, and the rails were taken out of the layout. Each cascode node now carries about 1 fF.
 2. A common-mode choke carries the bases: two 50 pH windings coupled at k = 0.6, each with 25 ohm of rppd across it. The common mode sees 80 pH, so the resistors damp it, while the differential signal sees only the 20 pH of leakage and loses little.
-3. The matches were tuned again on the extracted core: load coils 28 pH (from 78 pH), output coils 120 pH (from 102 pH), input capacitors 0.29 pF (from 2 pF), and no separate base coil.
+3. The matches were tuned again on the extracted core: load coils 36 pH (from 78 pH), output coils 75 pH (from 102 pH), input capacitors 0.22 pF (from 2 pF), and no separate base coil.
 4. The bus estimates inside the pair were worked out branch by branch (7 pH for the emitter, 8 pH for each collector, 14 pH for each base) instead of as a third of the path to the farthest unit (22, 21 and 27 pH).
 
 ## Attempts that were dropped
@@ -34,8 +34,13 @@ The transformer from the tank to P was not the cause (mu_cm stayed below -1 with
 
 ## Result
 
-| corner (smallsig, extracted core) | least gain, 57 to 64 GHz | K dm | K cm | least mu |
-|---|---|---|---|---|
-| tt | see the results table in the README | | | |
+The figures below are from the CI run of `make test` on the extracted core (smallsig bench, pump on; with the pump off K and mu are the same or higher).
 
-The README's results table gives the figures of the final run.
+| corner | least gain, 57 to 64 GHz | K dm | K cm | least mu, 1 to 200 GHz |
+|---|---|---|---|---|
+| tt | 12.34 dB | 2.12 | 1.74 | 1.021 |
+| ss_hot | 8.26 dB | 2.94 | 2.05 | 1.022 |
+| ss_cold | 10.64 dB | 2.32 | 2.05 | 1.021 |
+| ff_cold | 15.83 dB | 1.58 | 1.39 | 1.021 |
+
+The output match holds about 18 ohm a side at the pair's collector ports at 60 GHz (an AC run with a current injected at the collectors, extracted core, tt), near the 16.5 ohm of the first schematic. A first retune to 24.5 + 14j ohm (load coils 28 pH, output coils 120 pH) gave 6.9 dBm of OP1dB at tt but 1.78 V of Vce on the cascode and 1.34 V on a varactor at ss_cold with 2.625 V, past both stress limits, so the load was brought back down.

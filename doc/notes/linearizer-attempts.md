@@ -20,7 +20,7 @@ To see what the varactors could give, P was driven by an ideal source of 2f0 loc
 
 ## The ideal-pump bound, rerun
 
-`make ideal-pump` drives P from an ideal 2f0 source locked to the square of the drive, with the transformer's secondary cut so that E sees none of it, and compares the stepped sweep with the same source at zero amplitude (which holds P at VP). Its amplitude is 300 mV at -9 dBm of available drive and grows as the square of the drive. It ran on the schematic at tt after the collector tank was retuned for the detector taps, with the load coils at 78 pH, before any cell was drawn.
+`make ideal-pump` drives P from an ideal 2f0 source locked to the square of the drive, with the transformer's secondary cut so that E sees none of it, and compares the stepped sweep with the same source at zero amplitude (which holds P at VP). Its amplitude is 300 mV at -9 dBm of available drive and grows as the square of the drive. It ran on the schematic at tt after the collector tank was retuned for the detector taps, with the load coils at 78 pH, before any cell was drawn, with a 0.5 ps step and a relative tolerance of 1e-4. The deck now runs on the current top level with the 1 ps step and 1e-3 of the other 60 GHz benches, which moves such figures by about 0.1 dB, and `bench/linearizer/linearizer.toml` keeps the cells' schematics.
 
 | phase of the pump | IP1dB change | AM-PM up to IP1dB | pump at the pumped IP1dB |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The varactors give the 1 dB that the specification asks for with about 300 mV at
 
 ## Where the 2f0 power is
 
-`make linearizer-sources` measures the sources of 2f0 at tt on the same schematic, in both pump states, with the stepped drive of the compression bench. The emitter bus is cut from the tank at 2f0 by a 1 uH choke that still carries its DC, for the open-circuit voltage, and shorted to VSS at 2f0 through 100 pF, for the short-circuit current. The collectors' common-mode current is the 2f0 sum of the currents in the two collector wires. The impedances are small-signal, at 120 GHz, from AC injections at the operating point: into the collectors in common mode as designed, into P with the transformer's secondary cut (so P sees the varactors, the switch and its wiring) and into the emitter bus cut from the tank.
+`make linearizer-sources` measures the sources of 2f0 at tt on the same schematic and top level, with the same step, in both pump states, with the stepped drive of the compression bench. The emitter bus is cut from the tank at 2f0 by a 1 uH choke that still carries its DC, for the open-circuit voltage, and shorted to VSS at 2f0 through 100 pF, for the short-circuit current. The collectors' common-mode current is the 2f0 sum of the currents in the two collector wires. The impedances are small-signal, at 120 GHz, from AC injections at the operating point: into the collectors in common mode as designed, into P with the transformer's secondary cut (so P sees the varactors, the switch and its wiring) and into the emitter bus cut from the tank.
 
 | input (pump on) | E open circuit | E source impedance | collectors' common mode, as designed | collectors' common mode, E shorted |
 |---|---|---|---|---|

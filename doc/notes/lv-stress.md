@@ -14,11 +14,12 @@ The pump reaches the gate of the pump switch through its gate-drain capacitance 
 
 The pump switch cell feeds its gate through 5 kohm of rppd (xrg). With the gate's 40 fF that is a 0.2 ns time constant, which the mode changes do not notice. The same run then read 1.269 V, now on the switch itself (drain to gate, pump-off pass, level 5), with the switch on and its drain rippling 9 mV below VSS.
 
-| run (schematic, tt, 2.625 V, 1.26 V) | vlv_max_v | device |
+| run (compression bench, 2.625 V, 1.26 V; schematic at tt unless stated) | vlv_max_v | device |
 |---|---|---|
 | first circuit | 1.277 V | xctrl.xpump.xp2, drain to bulk |
 | gate fed through 5 kohm | 1.269 V | xsw.xmsw, drain to gate |
+| extracted core, worst of the four corners (CI run of `make test`) | 1.265 V | a finger of the switch, gate to drain, ss_hot |
 
 ## Why the margin holds
 
-What is left above VDDL is the ripple across the switch's 10 ohm on resistance, 9 mV. The extracted core adds only capacitance, which lowers the ripple, and no corner or crossing raises VDDL above 1.26 V, so the 51 mV of margin cannot be taken by either. The crossings runs print the figure at the slow, cold and high-supply crossing too (see the crossings note).
+What is left above VDDL is the ripple across the switch's on resistance, 9 mV on the schematic and 5 mV on the extracted core. The extracted core adds only capacitance, which lowered the ripple, and no corner or crossing raises VDDL above 1.26 V, so neither takes the 55 mV of margin. The two crossings that ran the compression bench read 1.265 and 1.264 V (see the crossings note).
