@@ -79,9 +79,16 @@ ideal-pump: venv
 	signoff sim bench/linearizer/linearizer.toml ideal_pump --corner tt --at pump_volts=$(PUMP_VOLTS) \
 	  --at pump_phase=$(PUMP_PHASES) -j $(JOBS) --out build/ideal-pump
 
-# datasheet plots from the last main run
+# datasheet plots in doc/ and the characteristics table from a sign-off run folder: make plots RUN=build/ci-9ba7582
+RUN ?= build/signoff/eurypa
+
+.PHONY: characteristics
+
 plots: venv
-	python3 -m doc.plots build/main
+	python3 -m doc.plots $(RUN)
+
+characteristics: venv
+	python3 -m doc.characteristics $(RUN)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
-"""Datasheet plots from a typical run"""
+"""Datasheet plots, generated into doc/ by this script"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -7,49 +8,262 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
+from bench import det as det_bench  # noqa: E402
 from bench.compression import sweep  # noqa: E402
-from eurypa import det  # noqa: E402
+from bench.smallsig import BAND_K, BAND_MU, four_port  # noqa: E402
+from eurypa import det, gain, rawfile, runs, stability  # noqa: E402
+from eurypa.errors import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+DOC = ROOT / "doc"
+CURVE = ROOT / "data" / "det_curve.csv"
+DEFAULT_RUN = "build/signoff/eurypa"
+
+BAND_HZ = (57e9, 64e9)
+SPAN_HZ = (40e9, 80e9)
+WIDTH_IN = 7.0
+DPI = 100
+COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+PROCESS_COLORS = {"tt": "black", "ss": "tab:red", "ff": "tab:green"}
+SUPPLY_STYLES = {2.375: ":", 2.5: "-", 2.625: "--"}
+PUMP_STYLES = {"on": "-", "off": "--"}
+BENCH_GAIN = re.compile(r"(gain_min_db|gain_max_db)\s*=\s*(\S+)")
 
 
-def compression_plot(run, path):
-    """Gain and AM-PM against available input power, pump on and off."""
-    figure, (gain_axis, phase_axis) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
-    for name, label in (("on", "PUMP_EN high"), ("off", "PUMP_EN low")):
-        each = sweep(run, name)
-        phase = each.phase_deg - each.phase_deg[0]
-        gain_axis.plot(each.input_dbm, each.gain_db, "o-", label=label, markersize=3)
-        phase_axis.plot(each.input_dbm, phase, "o-", label=label, markersize=3)
-    gain_axis.set(xlabel="available input power (dBm)", ylabel="gain (dB)", title="60 GHz gain")
-    phase_axis.set(xlabel="available input power (dBm)", ylabel="phase change (deg)", title="AM-PM")
-    for axis in (gain_axis, phase_axis):
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}", flush=True)
+def corner_color(run):
+    return COLORS.get(run.corner, "tab:purple")
 
 
-def det_plot(path):
-    """The fixed DET curve."""
-    curve = det.read_curve(ROOT / "data" / "det_curve.csv")
-    figure, axis = plt.subplots(figsize=(3.8, 3.2), dpi=100)
-    axis.plot(curve.pout_dbm, curve.det_v, "o-", markersize=3)
-    axis.axvspan(-8, 2, alpha=0.1)
-    axis.set(xlabel="output power (dBm)", ylabel="DET (V)", title="DET fixed curve")
+def corner_width(run):
+    return 2.0 if run.conditions.typical else 1.0
+
+
+def corner_label(run):
+    conditions = run.conditions
+    process = "" if run.corner == conditions.process else f"{conditions.process}, "
+    return f"{run.corner} ({process}{conditions.vdd:g} V, {conditions.temperature:g} C)"
+
+
+def caption(source, name, chosen, extra=""):
+    text = f"From the {source}, run {name}, at " + ", ".join(corner_label(run) for run in chosen) + "."
+    return f"{text} {extra}" if extra else text
+
+
+def curve_error_db(curve, output_dbm, det_v):
+    """(output power, curve power minus output power) of the levels whose DET lies on the curve."""
+    output_dbm, det_v = np.asarray(output_dbm, dtype=float), np.asarray(det_v, dtype=float)
+    inside = (det_v >= curve.det_v[0]) & (det_v <= curve.det_v[-1])
+    return output_dbm[inside], curve.power_dbm(det_v[inside]) - output_dbm[inside]
+
+
+def parse_bench_gain(text):
+    """{gain_min_db, gain_max_db} of the smallsig deck's own measurements in its log."""
+    return {name: float(value) for name, value in BENCH_GAIN.findall(text)}
+
+
+def finish(figure, path, text):
+    figure.text(0.5, 0.01, text, ha="center", va="bottom", fontsize=7, wrap=True)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}, {path.stat().st_size / 1024:.0f} kB", flush=True)
+
+
+def pump_legend(axis, chosen, location, columns=1):
+    handles = [Line2D([], [], color=corner_color(run), linewidth=corner_width(run), label=run.corner) for run in chosen]
+    handles += [Line2D([], [], color="gray", linestyle=style, label=f"pump {state}") for state, style in PUMP_STYLES.items()]
+    axis.legend(handles=handles, fontsize=7, loc=location, ncol=columns)
+
+
+def gain_plot(smallsig, source, name, path):
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.4))
+    low, spread = np.inf, 0.0
+    for run in smallsig:
+        band_gain = {}
+        for state, style in PUMP_STYLES.items():
+            raw = run.folder / f"sp_{state}.raw"
+            if not raw.is_file():
+                continue
+            frequency, s = four_port(rawfile.read_plot(raw, "s_1_1"))
+            differential, _ = stability.mixed_mode(frequency, s)
+            gain_db = gain.bench_gain_db(frequency, differential)
+            shown = (frequency >= SPAN_HZ[0]) & (frequency <= SPAN_HZ[1])
+            axis.plot(frequency[shown] / 1e9, gain_db[shown], style, color=corner_color(run), linewidth=corner_width(run))
+            band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+            low = min(low, gain_db[band].min())
+            band_gain[state] = gain_db[band]
+
+            # check the pump-on band against the deck's own ac run
+            if state == "on":
+                logged = parse_bench_gain((run.folder / "run.log").read_text())
+                if len(logged) != 2:
+                    raise MeasurementError(f"{run.folder / 'run.log'} lacks the gain_min_db or gain_max_db line")
+                print(f"smallsig {run.name}: band gain {gain_db[band].min():.2f} to {gain_db[band].max():.2f} dB from the "
+                      f"S-parameters, {logged['gain_min_db']:.2f} to {logged['gain_max_db']:.2f} dB from the deck's ac run",
+                      flush=True)
+        if len(band_gain) == 2:
+            spread = max(spread, np.max(np.abs(band_gain["on"] - band_gain["off"])))
+    axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="tab:orange", alpha=0.15, label="57 to 64 GHz")
+    axis.set_xlim(SPAN_HZ[0] / 1e9, SPAN_HZ[1] / 1e9)
+    axis.set_ylim(bottom=min(low - 10, -5))
+    axis.set(xlabel="frequency (GHz)", ylabel="transducer gain (dB)",
+             title="Small-signal gain, 100 ohm source through the bench balun into the PA-input model")
+    axis.title.set_fontsize(9)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}", flush=True)
+    pump_legend(axis, smallsig, "lower center", columns=2)
+    print(f"smallsig: pump off within {spread:.2g} dB of pump on from 57 to 64 GHz", flush=True)
+    finish(figure, path, caption(source, name, smallsig, f"Pump off (dashed) lies within {max(spread, 0.01):.2f} dB of pump on in the band."))
+
+
+def read_sweeps(compression):
+    found = []
+    for run in compression:
+        print(f"reading compression/{run.name}", flush=True)
+        found.append((run, {state: sweep(run.folder, state) for state in PUMP_STYLES}))
+    return found
+
+
+def compression_plot(sweeps, source, name, path):
+    figure, (power_axis, gain_axis) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.4))
+    for run, states in sweeps:
+        for state, each in states.items():
+            style = dict(color=corner_color(run), linewidth=corner_width(run), linestyle=PUMP_STYLES[state])
+            output_dbm = each.input_dbm + each.gain_db
+            power_axis.plot(each.input_dbm, output_dbm, marker=".", markersize=3, **style)
+            gain_axis.plot(each.input_dbm, each.gain_db, marker=".", markersize=3, **style)
+            if each.op1db_dbm is not None:
+                power_axis.plot(each.ip1db_dbm, each.op1db_dbm, "o", mfc="none", color=style["color"], markersize=6)
+                gain_axis.plot(each.ip1db_dbm, each.op1db_dbm - each.ip1db_dbm, "o", mfc="none", color=style["color"], markersize=6)
+    typical = [states["on"] for run, states in sweeps if run.conditions.typical]
+    if typical and typical[0].op1db_dbm is not None:
+        power_axis.annotate(f"OP1dB {typical[0].op1db_dbm:.1f} dBm", (typical[0].ip1db_dbm, typical[0].op1db_dbm),
+                            xytext=(-80, 12), textcoords="offset points", fontsize=7,
+                            arrowprops=dict(arrowstyle="->", linewidth=0.8))
+    power_axis.set(xlabel="available input power (dBm)", ylabel="output power (dBm)", title="Output power at 60 GHz")
+    gain_axis.set(xlabel="available input power (dBm)", ylabel="gain (dB)", title="Gain at 60 GHz, OP1dB circled")
+    for axis in (power_axis, gain_axis):
+        axis.title.set_fontsize(9)
+        axis.grid(True, alpha=0.3)
+    pump_legend(gain_axis, [run for run, _ in sweeps], "lower left")
+    finish(figure, path, caption(source, name, [run for run, _ in sweeps]))
+
+
+def ampm_plot(sweeps, source, name, path):
+    figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.2))
+    for run, states in sweeps:
+        for state, each in states.items():
+            change = each.phase_deg - each.phase_deg[0]
+            style = dict(color=corner_color(run), linewidth=corner_width(run), linestyle=PUMP_STYLES[state])
+            axis.plot(each.input_dbm, change, marker=".", markersize=3, **style)
+            if each.ip1db_dbm is not None:
+                axis.plot(each.ip1db_dbm, np.interp(each.ip1db_dbm, each.input_dbm, change), "o", mfc="none",
+                          color=style["color"], markersize=6)
+    axis.set(xlabel="available input power (dBm)", ylabel="phase change (deg)",
+             title="AM-PM at 60 GHz against the -20 dBm level, IP1dB circled")
+    axis.title.set_fontsize(9)
+    axis.grid(True, alpha=0.3)
+    pump_legend(axis, [run for run, _ in sweeps], "upper left")
+    finish(figure, path, caption(source, name, [run for run, _ in sweeps]))
+
+
+def stability_plot(smallsig, source, name, path):
+    figure, (k_axis, mu_axis) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.4))
+    for run in smallsig:
+        frequency, s = four_port(rawfile.read_plot(run.folder / "sp_on.raw", "s_1_1"))
+        for mode, two_port, style in zip(("DM", "CM"), stability.mixed_mode(frequency, s), ("-", "--")):
+            line = dict(color=corner_color(run), linewidth=corner_width(run), linestyle=style)
+            k_axis.plot(frequency / 1e9, stability.rollett_k(two_port), **line)
+            mu_axis.plot(frequency / 1e9, stability.mu(two_port), **line)
+    k_axis.set_yscale("log")
+    k_axis.axvspan(BAND_K[0] / 1e9, BAND_K[1] / 1e9, color="tab:orange", alpha=0.08)
+    mu_axis.axvspan(BAND_MU[0] / 1e9, BAND_MU[1] / 1e9, color="tab:orange", alpha=0.08)
+    k_axis.set(xlabel="frequency (GHz)", ylabel="Rollett K", title="Rollett K, pump on, held above 1 to 120 GHz")
+    mu_axis.set(xlabel="frequency (GHz)", ylabel="mu", title="mu, pump on, held above 1 to 200 GHz")
+    mu_axis.set_ylim(0.9, min(mu_axis.get_ylim()[1], 3.0))
+    for axis in (k_axis, mu_axis):
+        axis.axhline(1.0, color="tab:orange", linewidth=1)
+        axis.title.set_fontsize(9)
+        axis.grid(True, alpha=0.3, which="both")
+    handles = [Line2D([], [], color=corner_color(run), linewidth=corner_width(run), label=run.corner) for run in smallsig]
+    handles += [Line2D([], [], color="gray", linestyle=style, label=mode) for mode, style in (("differential", "-"), ("common mode", "--"))]
+    mu_axis.legend(handles=handles, fontsize=7, loc="upper right")
+    finish(figure, path, caption(source, name, smallsig))
+
+
+def det_plot(det_runs, source, name, path):
+    curve = det.read_curve(CURVE)
+    figure, (det_axis, error_axis) = plt.subplots(1, 2, figsize=(WIDTH_IN, 3.4))
+    seen = {}
+    for run in det_runs:
+        # Drop a run whose deck repeats another's conditions, because ss_hot and ss_cold at 25 C are one deck.
+        if run.conditions in seen:
+            print(f"det/{run.name} repeats the conditions of det/{seen[run.conditions]}, so it is drawn once", flush=True)
+            continue
+        seen[run.conditions] = run.name
+
+        print(f"reading det/{run.name}", flush=True)
+        plot = rawfile.read_plot(run.folder / det_bench.RAW, "time")
+        readings = [det_bench.measure(plot, reading) for reading in det_bench.timeline() if reading.name.startswith("level")]
+        output_dbm = np.array([reading.output_dbm for reading in readings])
+        det_v = np.array([reading.det_v for reading in readings])
+        style = dict(color=PROCESS_COLORS.get(run.conditions.process, "tab:purple"),
+                     linestyle=SUPPLY_STYLES.get(run.conditions.vdd, "-."), linewidth=1.5 if run.conditions.typical else 1.0)
+        det_axis.plot(output_dbm, det_v * 1e3, marker=".", markersize=3, **style)
+        error_axis.plot(*curve_error_db(curve, output_dbm, det_v), marker=".", markersize=3, **style)
+    det_axis.plot(curve.pout_dbm, curve.det_v * 1e3, color="tab:orange", linewidth=3, alpha=0.5, zorder=0)
+    for axis in (det_axis, error_axis):
+        axis.axvspan(*det.WINDOW_DBM, color="tab:orange", alpha=0.1)
+        axis.grid(True, alpha=0.3, which="both")
+    error_axis.axhline(0.0, color="tab:orange", linewidth=3, alpha=0.5)
+    det_axis.set(xlabel="output power at 60 GHz (dBm)", ylabel="DET (mV)", title="DET and the fixed curve (orange)")
+    error_axis.set(xlabel="output power at 60 GHz (dBm)", ylabel="curve reading minus output (dB)",
+                   title="Error against the fixed curve")
+    for axis in (det_axis, error_axis):
+        axis.title.set_fontsize(9)
+    processes = sorted({conditions.process for conditions in seen}, key=list(PROCESS_COLORS).index)
+    supplies = sorted({conditions.vdd for conditions in seen})
+    handles = [Line2D([], [], color=PROCESS_COLORS[process], label=process) for process in processes]
+    handles += [Line2D([], [], color="gray", linestyle=SUPPLY_STYLES.get(vdd, "-."), label=f"{vdd:g} V") for vdd in supplies]
+    error_axis.legend(handles=handles, fontsize=7, loc="lower left", ncol=2)
+    temperatures = sorted({conditions.temperature for conditions in seen})
+    finish(figure, path, f"From the {source}, run {name}, at the {', '.join(processes)} process corners, "
+                         f"{' and '.join(f'{value:g}' for value in temperatures)} C, {', '.join(f'{value:g}' for value in supplies)} V. "
+                         f"The -8 to +2 dBm window is shaded.")
 
 
 def main(folder):
-    # draw each plot from the run folder
-    compression_plot(Path(folder) / "spec" / "compression" / "tt", ROOT / "doc" / "compression.png")
-    det_plot(ROOT / "doc" / "det_curve.png")
+    folder = Path(folder)
+    name = folder.name
+
+    # find the runs
+    smallsig, skipped = runs.find_runs(folder, "smallsig", "sp_on.raw")
+    compression, more = runs.find_runs(folder, "compression", "on.raw")
+    skipped += more
+    det_runs, more = runs.find_runs(folder, "det", det_bench.RAW)
+    skipped += more
+    for line in skipped:
+        print(line, flush=True)
+    sources = {runs.source_of(run.folder / "cells.spice") for run in smallsig + compression + det_runs}
+    if len(sources) != 1:
+        raise MeasurementError(f"the runs of {folder} mix the {' and the '.join(sorted(sources))}")
+    source = sources.pop()
+    print(f"drawing from the {source}, run {name}", flush=True)
+
+    # draw each plot
+    gain_plot(smallsig, source, name, DOC / "gain.png")
+    stability_plot(smallsig, source, name, DOC / "stability.png")
+    sweeps = read_sweeps(compression)
+    compression_plot(sweeps, source, name, DOC / "compression.png")
+    ampm_plot(sweeps, source, name, DOC / "am_pm.png")
+    det_plot(det_runs, source, name, DOC / "det.png")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/main")
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else DEFAULT_RUN)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -64,9 +64,19 @@ The project adds rows of its own, from the design reviews:
 
 At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), which the datasheet will give with the absolute maximum input. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
-![Gain and AM-PM against input power at typical](doc/compression.png)
+The plots below are drawn by `make plots RUN=build/ci-9ba7582` from the CI run of commit 9ba7582 on the extracted core, at tt, ss_hot, ss_cold and ff_cold, with DET at each process corner at 25 C and three supplies. The gain against frequency is the transducer gain from the smallsig bench's S-parameters, taken from a 100 ohm source through the benches' balun into the PA-input model, and it agrees with the deck's own ac run to 0.01 dB over the band.
 
-The plot is drawn by `make plots` from the typical compression run of the extracted core. On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong way. Its three attempts, the ideal-pump bound and the measured 2f0 sources, which show why no network from the pair's own second harmonic can pump the varactors, are in `doc/notes/linearizer-attempts.md`.
+![Transducer gain against frequency](doc/gain.png)
+
+![Output power and gain against input power](doc/compression.png)
+
+![AM-PM against input power](doc/am_pm.png)
+
+![Rollett K and mu against frequency](doc/stability.png)
+
+![DET against output power and its error against the fixed curve](doc/det.png)
+
+On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong way. Its three attempts, the ideal-pump bound and the measured 2f0 sources, which show why no network from the pair's own second harmonic can pump the varactors, are in `doc/notes/linearizer-attempts.md`.
 
 ## Ports
 
@@ -114,7 +124,8 @@ These targets run outside CI and record their results in `doc/notes/`:
 | `make linearizer-sources` | the 2f0 sources of the linearizer at typical, in both pump states |
 | `make ideal-pump` | the IP1dB change with an ideal pump at P (`PUMP_VOLTS`, `PUMP_PHASES`) |
 | `make det-curve` | the DET fixed curve in `data/det_curve.csv`, from the typical run of the drawn core; CI only reads it |
-| `make plots` | the PNG plots in `doc/` from the last `make main` |
+| `make plots` | the PNG plots in `doc/` from a sign-off run folder (`RUN`, by default `build/signoff/eurypa`) |
+| `make characteristics` | the least, typical and largest value of every compression, smallsig and det figure in `RUN`, as a markdown table |
 | `make core-png` | the picture of the drawn core in `doc/core.png` |
 
 ## Where things are
