@@ -13,7 +13,7 @@ PUMP_VOLTS ?= 0.3
 PUMP_PHASES ?= 0,45,90,135,180,225,270,315
 BENCHES := compression smallsig det det_hold bias startup pump modes idle band
 
-.PHONY: main test venv pytest layout core-png signoff pending det-curve plots tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
+.PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
 
 # typical-corner chain and its results table
 main: venv
@@ -82,8 +82,6 @@ ideal-pump: venv
 # datasheet plots in doc/ and the characteristics table from a sign-off run folder: make plots RUN=build/ci-9ba7582
 RUN ?= build/signoff/eurypa
 
-.PHONY: characteristics
-
 plots: venv
 	python3 -m doc.plots $(RUN)
 
@@ -91,7 +89,6 @@ characteristics: venv
 	python3 -m doc.characteristics $(RUN)
 
 # production test limits from a sign-off folder's det and compression runs
-RUN ?= build/signoff/eurypa
 tester-limits: venv
 	python3 -m doc.tester_limits $(RUN)
 
