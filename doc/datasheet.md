@@ -1,0 +1,112 @@
+# eurypa datasheet
+
+eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It drives the power amplifier of one element of a 57 to 64 GHz beamforming transmitter from the upconversion mixer, and keeps OFDM constellations clean at back-off. A cascode npn13G2 pair gives about 14 dB of gain and an output 1 dB compression point of about 6 dBm at typical into the PA's input. A self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A squaring detector gives a DC voltage, DET, with which a production tester reads the output power without mm-wave instruments. The IP runs from 2.375 to 2.625 V over -20 to 85 C, takes 100 uA of reference current from the chip, and is controlled by three CMOS pins on the chip's 1.2 V core supply.
+
+Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit 9ba7582, whose circuits are those of this release.
+
+## Pins
+
+| pin | kind | range | function |
+|---|---|---|---|
+| INP, INN | RF input | -20 dBm to the absolute maximum input | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
+| OUTP, OUTN | RF output | up to OP1dB | to the PA input (100 ohm differential with 50 fF a pin), AC-coupled inside |
+| VCC | supply | 2.375 to 2.625 V | pair, bias mirror and detector |
+| VDDL | supply | 1.14 to 1.26 V | control logic; the chip's regulated 1.2 V core supply |
+| VSS | ground | 0 V | one ground for every block |
+| IREF | reference | 100 uA drawn out of the pin | the chip's reference sinks this current; the pin sits about 1 V below VCC |
+| EN | logic input | VDDL CMOS | low: every bias current off |
+| PUMP_EN | logic input | VDDL CMOS | high: pump on; low: pump node shorted at 2f0 |
+| TEST | logic input | VDDL CMOS | high: detector biased and DET driven; low: DET held at VSS |
+| DET | DC output | 0 to 1.1 V | detector voltage, read by a DC meter of 1 Mohm or more |
+
+VDDL must stay within 5% of 1.2 V, because the control logic and the pump switch are sg13_lv devices, which must never see more than 1.32 V.
+
+## Modes
+
+| EN | PUMP_EN | TEST | bias | pump | detector | DET |
+|---|---|---|---|---|---|---|
+| 0 | x | x | off | off | off | VSS |
+| 1 | 1 | 0 | on | on | off | VSS |
+| 1 | 0 | 0 | on | off | off | VSS |
+| 1 | x | 1 | on | as PUMP_EN | on | driven |
+
+Each mode is reached within 31 ns of a pin change at every corner (extracted, modes bench). The logic that decodes the pins is described below.
+
+## Absolute maximum ratings
+
+| parameter | rating | basis |
+|---|---|---|
+| VCC | 2.625 V | the specification's highest supply; every HBT's Vce is held to 1.6 V up to OP1dB at this supply |
+| VDDL | 1.26 V | 1.32 V at most across any sg13_lv device |
+| available input power, VCC up to 2.625 V | -4.5 dBm | the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold with 2.625 V; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes) |
+| available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted); at +4 dBm 1.71 V |
+| junction temperature | -20 to 85 C | the specification's range, at which the corners were run |
+
+The input rating is set by the 1.6 V that the design holds every HBT's Vce to. Above -4.5 dBm at the highest supply, and above OP1dB at any supply, the pair's cascode devices see more than that.
+
+## Electrical characteristics
+
+Corners: tt (2.5 V, 25 C), ss_hot (ss, 2.375 V, 85 C), ss_cold (ss, 2.375 V, -20 C), ff_cold (ff, 2.625 V, -20 C); the resistors, capacitors and HBTs take the kit's worst case at ss and its best case at ff. Min and max are the extremes over these corners, typ is tt. DET is specified at 25 C, at each process corner and at 2.375, 2.5 and 2.625 V.
+
+| parameter | conditions | min | typ | max | unit | view and run |
+|---|---|---|---|---|---|---|
+| gain | 60 GHz, -20 dBm in, pump on | 9.97 | 13.77 | 16.59 | dB | extracted, compression |
+| gain, least over 57 to 64 GHz | small signal, pump on | 8.26 | 12.34 | 15.83 | dB | extracted, smallsig |
+| gain, most over 57 to 64 GHz | small signal, pump on | 11.61 | 14.66 | 16.72 | dB | extracted, smallsig |
+| OP1dB | 60 GHz, pump on | 5.12 | 6.03 | 6.43 | dBm | extracted, compression |
+| IP1dB | 60 GHz, pump on | -9.17 | -6.75 | -3.84 | dBm | extracted, compression |
+| IP1dB change, pump on minus off | 60 GHz | -0.07 | -0.06 | -0.05 | dB | extracted, compression; the specification asks for 1 dB |
+| AM-PM | up to IP1dB, 60 GHz | | 0.34 | 1.12 | deg | extracted, compression |
+| DC power | normal mode, pump on, up to OP1dB | 59.3 | 65.6 | 72.4 | mW | extracted, compression |
+| supply current, idle | EN low, 2.625 V, 1.26 V | | 16.3 | 18.3 | uA | extracted, idle |
+| Rollett K, differential | 1 to 120 GHz | 1.58 | 2.12 | | | extracted, smallsig |
+| Rollett K, common mode | 1 to 120 GHz | 1.39 | 1.74 | | | extracted, smallsig |
+| mu, both modes, both pump states | 1 to 200 GHz | 1.021 | 1.021 | | | extracted, smallsig |
+| DET at -8 dBm output | 25 C | 0.147 | 0.158 | 0.169 | V | extracted, det |
+| DET at +2 dBm output | 25 C | 0.433 | 0.455 | 0.474 | V | extracted, det |
+| DET error against the fixed curve | -8 to +2 dBm out, 25 C | | 0.00 | 1.06 | dB | extracted, det |
+| DET error, 30 mismatch samples | -8 to +2 dBm out, tt | | | 0.63 | dB | extracted, det |
+| pair current over design | after the supply ramps | 1.002 | 1.012 | 1.018 | | extracted, startup |
+| pair current over design | 30 mismatch samples, tt | 0.993 | | 1.043 | | extracted, bias |
+| overshoot after a 10% step of IREF | | | 0 | 0 | % | extracted, startup |
+| mode change to settled | any pin | | 27 | 31 | ns | extracted, modes |
+| model OP1dB against the extracted core | each corner | | MODEL_TT | MODEL_MAX | dB | model against extracted, model bench |
+| IMD3 per tone | two tones, 6 dB total back-off from OP1dB | | IMD3_TT | IMD3_MAX | dBc | model, model bench |
+
+The linearizer does not reach its row: it moves IP1dB by less than 0.1 dB, and the wrong way. The pump network's design note gives its analysis. Until it is redesigned, plan with the pump-off figures, which are the same within 0.1 dB.
+
+## Typical curves
+
+The curves are drawn by `make plots RUN=FOLDER` (`doc/plots.py`) from the same CI run of the extracted core, at the four corners, and with DET at each process corner at 25 C and three supplies.
+
+![Transducer gain against frequency, pump on](gain.png)
+
+The gain is the transducer gain from a 100 ohm source through the benches' balun into the PA-input model, from the smallsig bench's S-parameters. With the pump off it lies within 0.001 dB of these curves in the band.
+
+![Output power and gain against available input power, pump on and off](compression.png)
+
+![AM-PM against available input power](am_pm.png)
+
+![Rollett K and mu against frequency, differential and common mode](stability.png)
+
+![DET against output power with the fixed curve, and its error against the curve](det.png)
+
+The fixed curve is the table in `data/det_curve.csv`, made from the typical run of the extracted core. Read the output power from it by interpolating against the logarithm of DET.
+
+## Control logic
+
+LOGIC
+
+## Behavioural model
+
+MODEL
+
+## Production test
+
+The production tester's procedure, with its set-up, steps and limits, is in [the production test guide](tester.md). It reads gain, compression and the linearizer's action from DET with a DC voltmeter, with the 60 GHz input from a calibrated CW source.
+
+## Layout
+
+![The drawn core in its floorplan](core.png)
+
+The five core cells are drawn with the kit's PCells and placed in the floorplan above. Their wires to the coils, the matching networks and each other are estimated in the top netlist from the floorplan's lengths.
