@@ -83,5 +83,19 @@ ideal-pump: venv
 plots: venv
 	python3 -m doc.plots build/main
 
+# control logic: Icarus bench and reset test, and the stock OpenROAD flow into build/flow
+.PHONY: logic flow ctrl-netlist
+signoff: flow
+
+logic: venv
+	signoff sim signoff/eurypa.toml logic --corner tt --out build/sim-logic
+
+flow:
+	flow/run.sh
+
+# copy the routed cells into ip/ctrl.sp after a change to the RTL or the flow
+ctrl-netlist: flow
+	cp build/flow/ctrl.sp ip/ctrl.sp
+
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 * eurypa control logic
 
+* Written by flow/netlist.py from the routed netlist of flow/run.sh. Do not edit by hand.
 * BIAS_EN = EN, PUMP_OFF = EN and not PUMP_EN, DET_OFF = not (EN and TEST)
 .subckt eurypa_ctrl EN PUMP_EN TEST BIAS_EN PUMP_OFF DET_OFF VDDL VSS
-xbias BIAS_EN EN VDDL VSS sg13g2_buf_2
-* nor2b gives EN and not PUMP_EN in one cell; the _2 drive charges the pump switch gate
-xpump PUMP_OFF PUMP_EN EN VDDL VSS sg13g2_nor2b_2
-xdetoff DET_OFF EN TEST VDDL VSS sg13g2_nand2_1
+xbias_en BIAS_EN EN VDDL VSS sg13g2_buf_1
+xdet_off DET_OFF EN TEST VDDL VSS sg13g2_nand2_1
+xpump_off PUMP_OFF PUMP_EN EN VDDL VSS sg13g2_nor2b_2
 
 * estimated wire loads
 cw_bias BIAS_EN VSS 5f

@@ -90,6 +90,24 @@ The plot is drawn by `make plots` from the typical compression run of the extrac
 | 1 | 0 | 0 | on | off | off | VSS |
 | 1 | x | 1 | on | as PUMP_EN | on | driven |
 
+## Control logic
+
+The control logic is the SystemVerilog module `eurypa_ctrl` in `rtl/eurypa_ctrl.sv`. It is combinational: BIAS_EN follows EN, PUMP_OFF is EN and not PUMP_EN, and DET_OFF is the inverse of EN and TEST. With EN low the pump switch stays open, because the bias is off and the pump with it.
+
+The kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform ihp-sg13g2) synthesises, places and routes it with `flow/run.sh`, which works in `build/flow`. The constraints in `flow/constraint.sdc` put a 20 ns virtual clock around the pins, which are static mode pins, so the period is far tighter than the 500 ns allowed for mode recovery. Each corner is then timed alone on the routed database with its own Liberty and a 5% derate. The flow's own `make lvs` fails as installed, so it is not run.
+
+`ip/ctrl.sp` holds the routed cells, written by `flow/netlist.py` (`make ctrl-netlist`), and the rebuilt check of `signoff run` compares it with the flow's output on every run. The cells are sg13g2_buf_1 (BIAS_EN), sg13g2_nor2b_2 (PUMP_OFF) and sg13g2_nand2_1 (DET_OFF), 27.2 um2 in all. signoff's own logic check can't compare `ip/ctrl.sp` with the RTL in this configuration, because it needs a Liberty and `signoff/eurypa.toml` has none (the check reads N/A).
+
+| row | limit | result | run |
+|---|---|---|---|
+| mismatches against the mode table, 8 states and 56 transitions | 0 | 0 | `make logic` |
+| unknown outputs from power-up with EN low and after every input change | 0 | 0 | `make logic` |
+| violations after detailed routing | 0 | 0 | `make flow` |
+| worst slack, slow corner (1.08 V, 125 C) | at least 0 ns | 3.506 ns | `make flow` |
+| worst slack, fast corner (1.32 V, -40 C) | at least 0 ns | 3.799 ns | `make flow` |
+
+The bench (`bench/logic/eurypa_ctrl_tb.sv`) checks the RTL against a reference written from the mode table, and the reset test (`bench/logic/eurypa_ctrl_reset_tb.sv`) starts with EN low and the other pins unknown, then floating. Both run in Icarus Verilog through `bench/logic.py`. The planted logic fault inverts PUMP_OFF (`tests/faults/pump_off_polarity.patch`), and the bench reports 60 mismatches with it. You need Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts for these runs. The bench takes under 2 s and the flow about 80 s on 2 cores.
+
 ## Running it
 
 You need these tools on the machine: `signoff` (the project's sign-off command), ngspice-45, KLayout 0.30 with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) with its ngspice models and KLayout PCells, Python 3.11 with `venv`, GNU make and patch. The make targets install numpy, scipy, scikit-rf, pytest and matplotlib, at the versions pinned in `requirements.txt`, into `.venv`.
