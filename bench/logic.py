@@ -16,7 +16,10 @@ RUNS = [
 
 
 def run(command, log):
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"error: {command[0]} ran past 120 s")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.stdout.write(result.stdout + result.stderr)
@@ -31,8 +34,10 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic-bench"))
     work.mkdir(parents=True, exist_ok=True)
 
+    # Print the figures last, once each, because signoff judges every line of the form name = number.
     figures = {}
     for label, testbench, figure in RUNS:
+        # compile and run
         print(f"{label}: compiling {testbench.name}", flush=True)
         image = work / f"{testbench.stem}.vvp"
         run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(testbench)],
@@ -40,6 +45,8 @@ def main():
 
         print(f"{label}: running", flush=True)
         output = run(["vvp", "-n", str(image)], work / f"{testbench.stem}.log")
+
+        # report misses and read the count
         for line in output.splitlines():
             if line.startswith(("mismatch", "unknown")):
                 print(f"{label}: {line}")

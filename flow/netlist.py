@@ -55,9 +55,12 @@ def spice_lines(instances, orders):
 
 def main():
     verilog_path, spice_path, out_path = sys.argv[1:4]
+
+    # map the routed cells onto the kit's pin order
     instances = read_instances(verilog_path)
     cells = spice_lines(instances, kit_pin_orders(spice_path))
 
+    # write the subcircuit
     deck = [
         "* eurypa control logic",
         "",

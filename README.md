@@ -106,7 +106,7 @@ The kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platfor
 | worst slack, slow corner (1.08 V, 125 C) | at least 0 ns | 3.506 ns | `make flow` |
 | worst slack, fast corner (1.32 V, -40 C) | at least 0 ns | 3.799 ns | `make flow` |
 
-The bench (`bench/logic/eurypa_ctrl_tb.sv`) checks the RTL against a reference written from the mode table, and the reset test (`bench/logic/eurypa_ctrl_reset_tb.sv`) starts with EN low and the other pins unknown, then floating. Both run in Icarus Verilog through `bench/logic.py`. The planted logic fault inverts PUMP_OFF (`tests/faults/pump_off_polarity.patch`), and the bench reports 60 mismatches with it. You need Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts for these runs. The bench takes under 2 s and the flow about 80 s on 2 cores.
+The bench (`bench/logic/eurypa_ctrl_tb.sv`) checks the RTL against a reference written from the mode table, and the reset test (`bench/logic/eurypa_ctrl_reset_tb.sv`) starts with EN low and the other pins unknown, then floating. Both run in Icarus Verilog through `bench/logic.py`. The planted logic fault inverts PUMP_OFF (`tests/faults/pump_off_polarity.patch`), and the bench reports 60 mismatches with it. You need Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts for these runs. The bench takes under 2 s and the flow about 90 s on 2 cores.
 
 ## Running it
 
