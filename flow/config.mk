@@ -14,7 +14,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Timing-driven placement removes the buffer on BIAS_EN, which keeps the bias switch off the EN pin.
+# Placement is not timing driven, because that pass removes the buffer on BIAS_EN, and the
+# buffer keeps the bias switch's gate off the EN pin.
 export GPL_TIMING_DRIVEN = 0
 
 # floorplan
