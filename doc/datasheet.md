@@ -2,7 +2,7 @@
 
 eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It drives the power amplifier of one element of a 57 to 64 GHz beamforming transmitter from the upconversion mixer, and keeps OFDM constellations clean at back-off. A cascode npn13G2 pair gives about 14 dB of gain and an output 1 dB compression point of about 6 dBm at typical into the PA's input. A self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A squaring detector gives a DC voltage, DET, with which a production tester reads the output power without mm-wave instruments. The IP runs from 2.375 to 2.625 V over -20 to 85 C, takes 100 uA of reference current from the chip, and is controlled by three CMOS pins on the chip's 1.2 V core supply.
 
-Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit 9ba7582, whose circuits are those of this release.
+Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit 9ba7582. Its analog circuits are those of this release. Its control logic drove BIAS_EN from an sg13g2_buf_2, where the routed logic of this release has an sg13g2_buf_1. BIAS_EN is a static enable, and the modes bench at tt (extracted, `signoff sim signoff/eurypa.toml modes --corner tt`) reads 27.3 ns of mode recovery with the buf_1, against 27 ns in that CI run.
 
 ## Pins
 
@@ -95,7 +95,25 @@ The fixed curve is the table in `data/det_curve.csv`, made from the typical run 
 
 ## Control logic
 
-LOGIC
+The mode pins drive a combinational block of three sg13g2 standard cells on VDDL. Its SystemVerilog is `rtl/eurypa_ctrl.sv`, and `ip/ctrl.sp` holds the cells that the kit's stock OpenROAD flow places and routes from it, written by `flow/netlist.py`. The sign-off's rebuilt check fails if the two ever differ.
+
+| EN | PUMP_EN | TEST | BIAS_EN | PUMP_OFF | DET_OFF |
+|---|---|---|---|---|---|
+| 0 | x | x | 0 | 0 | 1 |
+| 1 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 1 | 1 |
+| 1 | x | 1 | 1 | not PUMP_EN | 0 |
+
+| result | figure | run |
+|---|---|---|
+| cells | sg13g2_buf_1 (BIAS_EN), sg13g2_nor2b_2 (PUMP_OFF), sg13g2_nand2_1 (DET_OFF), 27.2 um2 | flow |
+| violations after detailed routing | 0 | flow |
+| worst slack, slow corner (1.08 V, 125 C), 5% derate | 3.51 ns, setup | flow |
+| worst slack, fast corner (1.32 V, -40 C), 5% derate | 3.80 ns, setup | flow |
+| testbench mismatches against the mode table, 8 states and 56 transitions | 0 | logic, Icarus |
+| unknown outputs from power-up with EN low | 0 | logic, Icarus |
+
+These come from `signoff sim signoff/eurypa.toml logic` and `signoff sim signoff/eurypa.toml flow`. The slack is taken against a 20 ns virtual clock with 40% input and output delays, on the routed database with each corner's Liberty loaded alone. The pins are static mode pins, so this period is far tighter than the mode changes need. The router's zero is its own count: it skips the kit's LEF58 via enclosure rules (DRT-0349), and no KLayout DRC of the routed block was run. The flow's own `make lvs` fails as installed and is not used.
 
 ## Behavioural model
 
