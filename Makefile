@@ -85,3 +85,15 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# complex-envelope model at one corner: make model CORNER=ss_hot
+.PHONY: model evm
+MODEL_RUN ?= build/sim-model
+
+model: venv
+	signoff sim signoff/eurypa.toml model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
+
+# EVM of a 64-QAM 802.11ad OFDM signal through the typical model, outside CI
+evm: venv
+	@test -f $(MODEL_RUN)/spec/model/tt/model.json || $(MAKE) model CORNER=tt
+	python3 -m model.evm $(MODEL_RUN)/spec/model/tt/model.json

@@ -1,0 +1,1 @@
+"""eurypa complex-envelope model"""
