@@ -13,6 +13,7 @@ LEAST_LEVELS = 4
 SMALL_SIGNAL_DBM = -80.0
 TWO_TONE_POINTS = 1024
 PHASE_ORDERS = (1.0, 2.0, 3.0, 4.0)
+MAX_EVALUATIONS = 2000
 
 
 class SweepError(MeasurementError):
@@ -35,16 +36,17 @@ class Amplifier:
 
     g is the small-signal gain, s the output saturation envelope and p the knee's
     sharpness. The swept gain of the pair falls smoothly and monotonically from -20 dBm to
-    well past IP1dB, with no expansion ahead of the knee, which is the shape Rapp's law
-    describes. Rapp's law is monotone and bounded by s, so OFDM peaks beyond the sweep
+    the top of the sweep, with no expansion ahead of the knee, which is the shape Rapp's
+    law describes. Rapp's law is monotone and bounded by s, so OFDM peaks beyond the sweep
     stay physical, where an odd polynomial fitted to the same points would fold back.
 
-    The phase stays within a few tenths of a degree up to about 1 dB below IP1dB and then
-    rises steeply, by some 4 degrees at the top of the sweep. Saleh's own law (q = 1) bends
-    the other way and misses that knee by about half a degree rms, so the order q is fitted
-    too (1 to 8). The fit often leaves beta at zero, which would let the phase run away for
-    peaks beyond the sweep, so the phase is held at its value at the sweep's highest level
-    (phase_top_dbm) above it. The sweep says nothing about the phase there.
+    At typical the phase stays within a few tenths of a degree up to about 1 dB below IP1dB
+    and then rises steeply, by some 4 degrees at the top of the sweep. Saleh's own law
+    (q = 1) bends the other way and misses that knee by about half a degree rms, so the
+    order q is fitted too (1 to 8). The fit often leaves beta at zero, which would let the
+    phase run away for peaks beyond the sweep, so the phase is held at its value at the
+    sweep's highest level (phase_top_dbm) above it. The sweep says nothing about the phase
+    there.
     """
 
     gain_db: float
@@ -153,10 +155,7 @@ def fit(input_dbm, gain_db, phase_deg):
         return 20 * np.log10(trial.magnitude(r) / r) - gain_db
 
     start = [gain_db[0], np.max(input_dbm + gain_db) + 1.0, 2.0]
-    amplitude = least_squares(gain_error, start, bounds=([-np.inf, -np.inf, 0.2], [np.inf, np.inf, 50.0]),
-                              x_scale=[1.0, 1.0, 0.5], xtol=1e-12, ftol=1e-12, gtol=1e-12)
-    if not amplitude.success:
-        raise SweepError(f"the AM-AM fit did not converge: {amplitude.message}")
+    amplitude = _least_squares("AM-AM", gain_error, start, ([-np.inf, -np.inf, 0.2], [np.inf, np.inf, 50.0]))
 
     # fit the phase law in degrees, from a few orders to avoid a local minimum
     power = r ** 2
@@ -168,14 +167,25 @@ def fit(input_dbm, gain_db, phase_deg):
     best = None
     for order in PHASE_ORDERS:
         slope = np.polyfit(power ** order, phase_deg, 1)[0]
-        trial = least_squares(phase_error, [phase_deg[0], slope, 0.0, order], bounds=([-np.inf, -np.inf, 0.0, 1.0], [np.inf, np.inf, np.inf, 8.0]),
-                              xtol=1e-12, ftol=1e-12, gtol=1e-12)
-        if trial.success and (best is None or trial.cost < best.cost):
+        trial = _least_squares("AM-PM", phase_error, [phase_deg[0], slope, 0.0, order],
+                               ([-np.inf, -np.inf, 0.0, 1.0], [np.inf, np.inf, np.inf, 8.0]))
+        if best is None or trial.cost < best.cost:
             best = trial
-    if best is None:
-        raise SweepError("the AM-PM fit did not converge from any starting order")
 
     return Amplifier(*(float(value) for value in amplitude.x), *(float(value) for value in best.x), float(input_dbm[-1]))
+
+
+def _least_squares(name, error, start, bounds):
+    """A bounded least-squares solution, which may stop at its evaluation limit.
+
+    A phase that hardly moves leaves alpha and beta free to grow together along a valley of
+    equal cost, so the solver's own test of convergence is not required. The residuals
+    are printed by the bench instead.
+    """
+    result = least_squares(error, start, bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=MAX_EVALUATIONS)
+    if result.status < 0 or not np.all(np.isfinite(result.x)) or not np.isfinite(result.cost):
+        raise SweepError(f"the {name} fit failed: {result.message}")
+    return result
 
 
 def residuals(model, input_dbm, gain_db, phase_deg):

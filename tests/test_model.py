@@ -179,3 +179,14 @@ def test_wiring_is_lumped_at_ports():
     annotated = wiring.annotate(SCHEMATIC, lumped)
     assert annotated.splitlines()[-2] == "cwire2 b vss 1e-15"
     assert annotated.splitlines()[-1] == ".ends cell"
+
+
+def test_run_deck_sets_the_corner_after_the_fixture(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.lib models.lib hbt_wcs\n.temp 85\n.param vdd=2.375\n.param vddl=1.14\n")
+    deck = model_bench.run_deck("extracted", header, tmp_path / "cells.spice", ("on", "off")).splitlines()
+    assert deck[0] == "eurypa model sweeps, extracted core"
+    fixture = deck.index(f".include {model_bench.ROOT / 'bench' / 'model.sp'}")
+    assert deck.index(".param vdd=2.375") > fixture and deck.index(".param vddl=1.14") > fixture
+    assert [line for line in deck if line.startswith("write")] == ["write on.raw", "write off.raw"]
+    assert deck.index("alterparam pump_en=0") > deck.index("write on.raw")

@@ -24,7 +24,7 @@ The pair, the varactors, the pump switch, the bias mirror and the detector are d
 
 ## Results
 
-The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on this tree (`signoff run signoff/eurypa.toml`), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model is not built.
+The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on this tree (`signoff run signoff/eurypa.toml`), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model's rows come from runs of its bench alone, one corner at a time, which `doc/notes/model.md` names.
 
 | row | limit | schematic, typical | extracted, typical | extracted, worst, where | status |
 |---|---|---|---|---|---|
@@ -43,7 +43,8 @@ The extracted columns are the sign-off's figures: the five drawn cells and the c
 | largest sg13_lv voltage up to OP1dB, 2.625 V, 1.26 V | at most 1.32 V | 1.27 V | 1.26 V | 1.27 V, ss_hot | met |
 | pair current after the supply ramps, over design | 0.8 to 1.2 | 1.012 | 1.012 | 1.018, ss_cold | met |
 | overshoot after a 10% step of IREF | at most 20% | 0% | 0% | 0%, ss_cold | met |
-| model OP1dB against the transistors | at most 1 dB | | | | not built |
+| model OP1dB against the transistors | at most 1 dB | | 0.36 dB | 0.43 dB, ss_hot | met in runs of the model bench alone |
+| two-tone IMD3 per tone at 6 dB back-off, from the model, stretch | at most -30 dBc | | -39.2 dBc | -39.0 dBc, ss_hot | met in runs of the model bench alone |
 
 The DET curve was made from the extracted core at typical, which is why the schematic reads 0.65 dB from it: the drawn base wiring takes about 16% of the detector's tap.
 
@@ -61,6 +62,7 @@ The project adds rows of its own, from the design reviews:
 | pair current from the mirror, 30 mismatch samples | 0.8 to 1.2 | | | 1.043, sample 13 | met |
 | DET change with ten times longer holds | at most 0.1 dB | 0.018 dB | 0.037 dB | 0.052 dB, ss_hot, 2.625 V | met |
 | DET against output when PUMP_EN toggles | at most 0.25 dB | 0.021 dB | 0.027 dB | 0.049 dB, ff_cold, 2.375 V | met |
+| model OP1dB, pump on | at least 2 dBm | | 6.39 dBm | 5.55 dBm, ss_hot | met in runs of the model bench alone |
 
 At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), which the datasheet will give with the absolute maximum input. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
@@ -102,7 +104,7 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-`make test` runs pytest on the measurement code, draws the core into `build/layout` (`make layout`), then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `signoff/eurypa.toml` runs every bench at every corner on the extracted core, with the mismatch samples and the planted circuit fault. Each drawn cell has its own configuration of kind analog (`signoff/eurypa_pair.toml` and the four like it), which checks its DRC, LVS and extraction and holds one row of that cell alone; the pair's also plants the layout fault. One bench at one corner runs with `make compression CORNER=ss_hot` (also `smallsig`, `det`, `det_hold`, `bias`, `startup`, `pump`, `modes`, `idle` and `band`).
+`make test` runs pytest on the measurement code, draws the core into `build/layout` (`make layout`), then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `signoff/eurypa.toml` runs every bench at every corner on the extracted core, with the mismatch samples and the planted circuit faults. Each drawn cell has its own configuration of kind analog (`signoff/eurypa_pair.toml` and the four like it), which checks its DRC, LVS and extraction and holds one row of that cell alone; the pair's also plants the layout fault. One bench at one corner runs with `make compression CORNER=ss_hot` (also `smallsig`, `det`, `det_hold`, `bias`, `startup`, `pump`, `modes`, `idle`, `band` and `model`).
 
 The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is signed off. While any row, cell or fault is still open, the run ends `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its measured figure or the reason it is open.
 
@@ -116,6 +118,7 @@ These targets run outside CI and record their results in `doc/notes/`:
 | `make det-curve` | the DET fixed curve in `data/det_curve.csv`, from the typical run of the drawn core; CI only reads it |
 | `make plots` | the PNG plots in `doc/` from the last `make main` |
 | `make core-png` | the picture of the drawn core in `doc/core.png` |
+| `make evm` | the EVM of a 64-QAM 802.11ad OFDM signal through the typical model (`MODEL_RUN`, a model bench run folder) |
 
 ## Where things are
 
@@ -124,7 +127,8 @@ These targets run outside CI and record their results in `doc/notes/`:
 | `ip/` | one subcircuit a block: `eurypa.sp` (top), `pair.sp`, `varactor.sp`, `pump_switch.sp`, `bias.sp`, `detector.sp`, `pump_network.sp`, `coil.sp`, `ctrl.sp` |
 | `layout/` | `core.py`, the KLayout script that draws the five core cells and places them in the floorplan |
 | `bench/` | ngspice decks, their post scripts, the bench fixture and parts (balun, PA load, reference sink); `bench/cells/` holds each drawn cell's own bench, `bench/linearizer/` the analysis runs |
-| `eurypa/` | measurement code: raw files, whole-cycle DFT, compression, stability, DET error, device stress |
+| `eurypa/` | measurement code: raw files, whole-cycle DFT, compression, stability, DET error, device stress, wiring capacitance |
+| `model/` | the complex-envelope model of the amplifier and its EVM run |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `data/` | the DET fixed curve |
 | `doc/` | the design review table, the design notes (one for each design failure met), and the plots |
