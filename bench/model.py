@@ -22,10 +22,12 @@ SCHEMATICS = {
 }
 KIT_CELLS = ("sg13g2_buf_2", "sg13g2_nor2b_2", "sg13g2_nand2_1")
 PASSES = {"schematic": ("on", "off"), "extracted": ("on",)}
+
 # The schematic's operating point with the pump on fails at ff_cold (timestep too small in
 # the bias cell's cold HBTs). A gmin of 1e-10 S mends it, and its leakage is far below
 # every bias current.
 OPTIONS = {"schematic": [".options gmin=1e-10"]}
+
 BACK_OFF_DB = 6.0
 SUPPLY_TOLERANCE = 1e-3
 FAILURES = ("error", "timestep too small", "aborted", "doanalyses:", "simulation interrupted")

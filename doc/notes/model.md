@@ -65,7 +65,7 @@ The figures below come from the model, fitted to the schematic with lumped wirin
 | ss_cold | 6.06 dBm | 5.66 dBm | 0.40 dB | -39.1 dBc | 5.92 dBm | 141 s |
 | ff_cold | 6.40 dBm | 6.43 dBm | 0.03 dB | -39.1 dBc | 6.14 dBm | 176 s |
 
-Both rows are met at every corner. A run takes 130 to 166 s of ngspice CPU time, of which the schematic's two passes take 66 to 93 s and the extracted pass 61 to 78 s, with two or three other simulations sharing the machine. The rms residuals of the fits are at most 0.031 dB and 0.32 degrees (pump on, ss_cold). The pump moves the model's OP1dB by 0.06 to 0.25 dB and its IMD3 by less than 0.5 dB, in line with the compression bench's finding that the linearizer barely acts on the drawn core.
+Both rows are met at every corner. A run takes 130 to 166 s of ngspice CPU time, of which the schematic's two passes take 66 to 93 s and the extracted pass 61 to 78 s, with two or three other simulations sharing the machine. The rms residuals of the fits are at most 0.031 dB (ff_cold) and 0.32 degrees (ss_cold), both with the pump on. The pump moves the model's OP1dB by 0.06 to 0.25 dB and its IMD3 by less than 0.5 dB, in line with the compression bench's finding that the linearizer barely acts on the drawn core.
 
 The model's OP1dB is 0.36 to 0.43 dB above the extracted core's at tt and the slow corners. The schematic sweep itself is just as far above, so this is the lumped wiring's shortfall and not the fit's. At ff_cold the model's OP1dB lies 0.24 dB below the schematic's own, the largest fit error of the four corners (0.031 dB rms over a sweep that reaches 5.7 dB past IP1dB), and that happens to cancel the schematic's offset.
 
@@ -73,4 +73,4 @@ The schematic's operating point with the pump on does not converge at ff_cold (t
 
 ## Planted fault
 
-The row `model_op1db_min` of the project holds the model's OP1dB to the specification's 2 dBm. Its planted fault, `tests/faults/output_coil_prefix.patch`, enters the output match coils as 75 nH in place of 75 pH. The coils then block the output at 60 GHz, and the model's OP1dB falls to about -102 dBm at every corner, with the extracted core following it within 0.2 dB.
+The row `model_op1db_min` of the project holds the model's OP1dB to the specification's 2 dBm. Its planted fault, `tests/faults/output_coil_prefix.patch`, enters the output match coils as 75 nH in place of 75 pH. The coils then block the output at 60 GHz, and the model's OP1dB falls to about -102 dBm at every corner, with the extracted core following it within 0.2 dB. `signoff run` with `--only faults`, on a trial configuration that held only the model bench, its rows and this fault, caught it, with the clean copy's row met at all four corners (1218 s of wall time for the eight runs).
