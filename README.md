@@ -2,7 +2,7 @@
 
 eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It sits between the upconversion mixer and the power amplifier of one element of a 57 to 64 GHz beamforming transmitter. A cascode npn13G2 pair with 16 unit transistors a side drives the PA input, and a self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A beta-compensated bias mirror sets the pair current from the chip's reference, and a squaring detector gives a DC voltage, DET, with which a production tester judges output power without mm-wave instruments. Three logic pins select the modes.
 
-Every block is a transistor-level SPICE subcircuit on the kit's devices and is simulated in ngspice.
+Every block is a transistor-level SPICE subcircuit on the kit's devices and is simulated in ngspice. The [datasheet](doc/datasheet.md) gives its ratings, characteristics over the corners and typical curves, and the [production test guide](doc/tester.md) tells a tester how to judge it from DET with DC instruments.
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ The pair, the varactors, the pump switch, the bias mirror and the detector are d
 
 ## Results
 
-The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on this tree (`signoff run signoff/eurypa.toml`), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model's rows come from runs of its bench alone, one corner at a time, which `doc/notes/model.md` names.
+The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on commit 9ba7582 (`signoff run signoff/eurypa.toml`), whose analog circuits are this tree's (its control logic drove BIAS_EN from an sg13g2_buf_2, where the routed logic now has an sg13g2_buf_1), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model's rows come from runs of its bench alone, one corner at a time, which `doc/notes/model.md` names.
 
 | row | limit | schematic, typical | extracted, typical | extracted, worst, where | status |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The project adds rows of its own, from the design reviews:
 | DET against output when PUMP_EN toggles | at most 0.25 dB | 0.021 dB | 0.027 dB | 0.049 dB, ff_cold, 2.375 V | met |
 | model OP1dB, pump on | at least 2 dBm | | 6.39 dBm | 5.55 dBm, ss_hot | met in runs of the model bench alone |
 
-At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), which the datasheet will give with the absolute maximum input. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
+At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), so the datasheet gives -4.5 dBm as the absolute maximum input at 2.625 V, the highest level of the sweep at which every HBT stays within 1.6 V at ff_cold. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
 The plots below are drawn by `make plots RUN=build/ci-9ba7582` from the CI run of commit 9ba7582 on the extracted core, at tt, ss_hot, ss_cold and ff_cold, with DET at each process corner at 25 C and three supplies. The gain against frequency is the transducer gain from the smallsig bench's S-parameters, taken from a 100 ohm source through the benches' balun into the PA-input model, and it agrees with the deck's own ac run to 0.01 dB over the band.
 
@@ -84,7 +84,7 @@ On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong 
 
 | pin | kind | range | function |
 |---|---|---|---|
-| INP, INN | RF input | -20 to +4 dBm available | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
+| INP, INN | RF input | -20 dBm to the absolute maximum, -4.5 dBm available at 2.625 V | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
 | OUTP, OUTN | RF output | up to OP1dB | to the PA input (100 ohm differential with 50 fF a pin), AC-coupled inside |
 | VCC | supply | 2.375 to 2.625 V | pair, bias and detector |
 | VDDL | supply | 1.14 to 1.26 V | control logic; the chip's regulated 1.2 V core supply |
@@ -122,7 +122,7 @@ The bench (`bench/logic/eurypa_ctrl_tb.sv`) checks the RTL against a reference w
 
 ## Running it
 
-You need these tools on the machine: `signoff` (the project's sign-off command), ngspice-45, KLayout 0.30 with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) with its ngspice models and KLayout PCells, Python 3.11 with `venv`, GNU make and patch. The make targets install numpy, scipy, scikit-rf, pytest and matplotlib, at the versions pinned in `requirements.txt`, into `.venv`.
+You need these tools on the machine: `signoff` (the project's sign-off command), ngspice-45, KLayout 0.30 with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) with its ngspice models and KLayout PCells, Python 3.11 with `venv`, GNU make and patch, and for the control logic Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The make targets install numpy, scipy, scikit-rf, pytest and matplotlib, at the versions pinned in `requirements.txt`, into `.venv`.
 
 Run the typical-corner chain on the drawn core and print its results table:
 
@@ -147,6 +147,7 @@ These targets run outside CI and record their results in `doc/notes/`:
 | `make plots` | the PNG plots in `doc/` from a sign-off run folder (`RUN`, by default `build/signoff/eurypa`) |
 | `make characteristics` | the least, typical and largest value of every compression, smallsig and det figure in `RUN`, as a markdown table |
 | `make core-png` | the picture of the drawn core in `doc/core.png` |
+| `make tester-limits` | the production test limits of `doc/tester.md`, derived from the det and compression runs in `RUN` |
 | `make evm` | the EVM of a 64-QAM 802.11ad OFDM signal through the typical model (`MODEL_RUN`, a model bench run folder) |
 
 ## Where things are
@@ -154,11 +155,13 @@ These targets run outside CI and record their results in `doc/notes/`:
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a block: `eurypa.sp` (top), `pair.sp`, `varactor.sp`, `pump_switch.sp`, `bias.sp`, `detector.sp`, `pump_network.sp`, `coil.sp`, `ctrl.sp` |
+| `rtl/` | the control logic in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's script, configuration and constraints, and the writer of `ip/ctrl.sp` |
 | `layout/` | `core.py`, the KLayout script that draws the five core cells and places them in the floorplan |
 | `bench/` | ngspice decks, their post scripts, the bench fixture and parts (balun, PA load, reference sink); `bench/cells/` holds each drawn cell's own bench, `bench/linearizer/` the analysis runs |
 | `eurypa/` | measurement code: raw files, whole-cycle DFT, compression, stability, DET error, device stress, wiring capacitance |
 | `model/` | the complex-envelope model of the amplifier and its EVM run |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `data/` | the DET fixed curve |
-| `doc/` | the design review table, the design notes (one for each design failure met), and the plots |
+| `doc/` | the datasheet, the production test guide, the design review table, the design notes (one for each design failure met), and the plots |
 | `tests/` | pytest tests, which make their own synthetic inputs, and the planted fault patches (`tests/faults/`) |

@@ -42,7 +42,7 @@ Each mode is reached within 31 ns of a pin change at every corner (extracted, mo
 | available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted); at +4 dBm 1.71 V |
 | junction temperature | -20 to 85 C | the specification's range, at which the corners were run |
 
-The input rating is set by the 1.6 V that the design holds every HBT's Vce to. Above -4.5 dBm at the highest supply, and above OP1dB at any supply, the pair's cascode devices see more than that.
+No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The input rating is set by the 1.6 V that the design holds every HBT's Vce to. Above -4.5 dBm at the highest supply, and above OP1dB at any supply, the pair's cascode devices see more than that.
 
 ## Electrical characteristics
 
@@ -70,8 +70,10 @@ Corners: tt (2.5 V, 25 C), ss_hot (ss, 2.375 V, 85 C), ss_cold (ss, 2.375 V, -20
 | pair current over design | 30 mismatch samples, tt | 0.993 | | 1.043 | | extracted, bias |
 | overshoot after a 10% step of IREF | | | 0 | 0 | % | extracted, startup |
 | mode change to settled | any pin | | 27 | 31 | ns | extracted, modes |
-| model OP1dB against the extracted core | each corner | | MODEL_TT | MODEL_MAX | dB | model against extracted, model bench |
-| IMD3 per tone | two tones, 6 dB total back-off from OP1dB | | IMD3_TT | IMD3_MAX | dBc | model, model bench |
+| model OP1dB against the extracted core | each corner, pump on | 0.03 | 0.36 | 0.43 | dB | model against extracted, model bench |
+| IMD3 per tone | two tones, 6 dB total back-off from OP1dB, pump on | -39.2 | -39.2 | -39.0 | dBc | model, model bench |
+| EVM, 64-QAM OFDM | 6 dB back-off from OP1dB, pump on | | 3.0 | | % | model at tt, `make evm` |
+| EVM, 64-QAM OFDM | 8 dB back-off from OP1dB, pump on | | 1.7 | | % | model at tt, `make evm` |
 
 The linearizer does not reach its row: it moves IP1dB by less than 0.1 dB, and the wrong way. The pump network's design note gives its analysis. Until it is redesigned, plan with the pump-off figures, which are the same within 0.1 dB.
 
@@ -117,7 +119,18 @@ These come from `signoff sim signoff/eurypa.toml logic` and `signoff sim signoff
 
 ## Behavioural model
 
-MODEL
+A memoryless complex-envelope model of the amplifier at 60 GHz is in `model/envelope.py`, with one parameter set for each pump state. Its output envelope is y = A(|x|) exp(j Phi(|x|)) x/|x|, with Rapp's law for the gain, A(r) = g r / (1 + (g r / s)^(2p))^(1/(2p)), and a Saleh-type law of fitted order for the phase, held at its value at the top of the fitted sweep. You can use it for system simulations, such as the EVM of an OFDM signal at back-off.
+
+The model bench (`bench/model.py`) fits it at each corner from stepped 60 GHz sweeps of the schematic cells, with each drawn cell's wiring capacitance read from its extraction and lumped at its ports, and compares it with the same sweep of the extracted core. The figures in the table above come from runs of that bench alone at each corner (`signoff sim signoff/eurypa.toml model --corner CORNER`), and the design note on the model gives each run.
+
+| corner | model OP1dB | extracted OP1dB | difference | IMD3 per tone at 6 dB back-off |
+|---|---|---|---|---|
+| tt | 6.39 dBm | 6.03 dBm | 0.36 dB | -39.2 dBc |
+| ss_hot | 5.55 dBm | 5.12 dBm | 0.43 dB | -39.0 dBc |
+| ss_cold | 6.06 dBm | 5.66 dBm | 0.40 dB | -39.1 dBc |
+| ff_cold | 6.40 dBm | 6.43 dBm | 0.03 dB | -39.1 dBc |
+
+Through the typical model, a 64-QAM OFDM signal of the IEEE 802.11ad OFDM PHY (2.16 GHz channel, 9.5 dB of PAPR at a probability of 1e-4) has an EVM of 3.0% at 6 dB of back-off from OP1dB and 1.7% at 8 dB, with the pump on or off (`make evm`, 200 symbols, seed 1). The model has no frequency response, so these figures leave out the amplifier's in-band gain and phase ripple.
 
 ## Production test
 

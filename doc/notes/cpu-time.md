@@ -28,3 +28,16 @@ On this machine the first circuit's CI took over 60 minutes, with det runs of 55
 | det split into the staircase (det), for the 30 mismatch samples, and the holds and toggle (det_hold), at the corners only | the mismatch samples no longer run the 12.9 ns of holds and toggle |
 
 The DET levels grew from 0.6 to 0.8 ns to keep det_settle met on the extracted core, which costs a third more of det. det and det_hold are still two thirds of the CPU time, because the locked rows ask for DET at every process and supply corner and over 30 mismatch samples, each a transient of the whole IP at 60 GHz. The 150 CPU-minutes asked for were counted on a faster machine than this one, where the first circuit's 218 were measured, so the two tables cannot be set side by side. On this machine the job is shorter than the first circuit's, but it does not reach 30 minutes on 8 cores.
+
+## The model and the control logic
+
+The table above predates the model and the control logic. Their benches were timed in runs of each bench alone, not in a whole CI run:
+
+| bench or step | runs in CI | one run | CPU-minutes, estimated |
+|---|---|---|---|
+| model (schematic sweeps pump on and off, extracted sweep pump on) | 4 | 130 to 166 s of ngspice | 10 |
+| the model fault (output_coil_prefix), the model bench again on the patched copy | 4 | about 145 s | 10 |
+| flow (stock OpenROAD flow on 2 cores, then timing at both corners) | 1, and once more by `make flow` before the rebuilt check | 75 to 90 s | 5 |
+| logic (Icarus bench and reset test) | 1 | 2 s | 0 |
+
+These add about 25 CPU-minutes to the 356 above. With eight runs at a time they lengthen the job by a few minutes of wall time, which leaves it near 55 minutes on this machine.
