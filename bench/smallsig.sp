@@ -48,6 +48,10 @@ let gain = db(2*(v(outp)-v(outn))/(v(srcp)-v(srcn)))
 meas ac gain_min_db min gain
 meas ac gain_max_db max gain
 
+* gain curve for the datasheet, pump on
+ac lin 81 40e9 80e9
+write gain_on.raw v(srcp) v(srcn) v(outp) v(outn)
+
 * four-port S-parameters in both pump states
 alterparam bench_ohm=1g
 alterparam port_ohm=1m
@@ -58,6 +62,13 @@ alterparam pump_en=0
 reset
 sp lin 200 1e9 200e9
 write sp_off.raw
+
+* gain curve for the datasheet, pump off
+alterparam bench_ohm=1m
+alterparam port_ohm=1g
+reset
+ac lin 81 40e9 80e9
+write gain_off.raw v(srcp) v(srcn) v(outp) v(outn)
 .endc
 
 .end

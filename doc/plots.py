@@ -1,6 +1,5 @@
 """Datasheet plots, generated into doc/ by this script"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from bench import det as det_bench  # noqa: E402
 from bench.compression import sweep  # noqa: E402
 from bench.smallsig import BAND_K, BAND_MU, four_port  # noqa: E402
-from eurypa import det, gain, rawfile, runs, stability  # noqa: E402
+from eurypa import det, rawfile, runs, stability  # noqa: E402
 from eurypa.errors import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +29,6 @@ COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": 
 PROCESS_COLORS = {"tt": "black", "ss": "tab:red", "ff": "tab:green"}
 SUPPLY_STYLES = {2.375: ":", 2.5: "-", 2.625: "--"}
 PUMP_STYLES = {"on": "-", "off": "--"}
-BENCH_GAIN = re.compile(r"(gain_min_db|gain_max_db)\s*=\s*(\S+)")
 
 
 def corner_color(run):
@@ -38,7 +36,7 @@ def corner_color(run):
 
 
 def corner_width(run):
-    return 2.0 if run.conditions.typical else 1.0
+    return 2.0 if run.typical else 1.0
 
 
 def corner_label(run):
@@ -59,11 +57,6 @@ def curve_error_db(curve, output_dbm, det_v):
     return output_dbm[inside], curve.power_dbm(det_v[inside]) - output_dbm[inside]
 
 
-def parse_bench_gain(text):
-    """{gain_min_db, gain_max_db} of the smallsig deck's own measurements in its log."""
-    return {name: float(value) for name, value in BENCH_GAIN.findall(text)}
-
-
 def finish(figure, path, text):
     figure.text(0.5, 0.01, text, ha="center", va="bottom", fontsize=7, wrap=True)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
@@ -78,34 +71,28 @@ def pump_legend(axis, chosen, location, columns=1):
     axis.legend(handles=handles, fontsize=7, loc=location, ncol=columns)
 
 
+def bench_gain_db(raw):
+    """(frequency, transducer gain in dB) of a gain curve that the smallsig deck wrote, as its own meas reads it."""
+    plot = rawfile.read_plot(raw, "frequency")
+    frequency = np.real(plot["frequency"])
+    ratio = 2 * (plot.voltage("outp") - plot.voltage("outn")) / (plot.voltage("srcp") - plot.voltage("srcn"))
+    return frequency, 20 * np.log10(np.abs(ratio))
+
+
 def gain_plot(smallsig, source, name, path):
     figure, axis = plt.subplots(figsize=(WIDTH_IN, 3.4))
     low, spread = np.inf, 0.0
     for run in smallsig:
         band_gain = {}
         for state, style in PUMP_STYLES.items():
-            raw = run.folder / f"sp_{state}.raw"
-            if not raw.is_file():
-                continue
-            frequency, s = four_port(rawfile.read_plot(raw, "s_1_1"))
-            differential, _ = stability.mixed_mode(frequency, s)
-            gain_db = gain.bench_gain_db(frequency, differential)
-            shown = (frequency >= SPAN_HZ[0]) & (frequency <= SPAN_HZ[1])
-            axis.plot(frequency[shown] / 1e9, gain_db[shown], style, color=corner_color(run), linewidth=corner_width(run))
+            frequency, gain_db = bench_gain_db(run.folder / f"gain_{state}.raw")
+            axis.plot(frequency / 1e9, gain_db, style, color=corner_color(run), linewidth=corner_width(run))
             band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
             low = min(low, gain_db[band].min())
             band_gain[state] = gain_db[band]
-
-            # check the pump-on band against the deck's own ac run
-            if state == "on":
-                logged = parse_bench_gain((run.folder / "run.log").read_text())
-                if len(logged) != 2:
-                    raise MeasurementError(f"{run.folder / 'run.log'} lacks the gain_min_db or gain_max_db line")
-                print(f"smallsig {run.name}: band gain {gain_db[band].min():.2f} to {gain_db[band].max():.2f} dB from the "
-                      f"S-parameters, {logged['gain_min_db']:.2f} to {logged['gain_max_db']:.2f} dB from the deck's ac run",
-                      flush=True)
-        if len(band_gain) == 2:
-            spread = max(spread, np.max(np.abs(band_gain["on"] - band_gain["off"])))
+        print(f"smallsig {run.name}: band gain {band_gain['on'].min():.2f} to {band_gain['on'].max():.2f} dB, pump on",
+              flush=True)
+        spread = max(spread, np.max(np.abs(band_gain["on"] - band_gain["off"])))
     axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="tab:orange", alpha=0.15, label="57 to 64 GHz")
     axis.set_xlim(SPAN_HZ[0] / 1e9, SPAN_HZ[1] / 1e9)
     axis.set_ylim(bottom=min(low - 10, -5))
@@ -137,7 +124,7 @@ def compression_plot(sweeps, source, name, path):
             if each.op1db_dbm is not None:
                 power_axis.plot(each.ip1db_dbm, each.op1db_dbm, "o", mfc="none", color=style["color"], markersize=6)
                 gain_axis.plot(each.ip1db_dbm, each.op1db_dbm - each.ip1db_dbm, "o", mfc="none", color=style["color"], markersize=6)
-    typical = [states["on"] for run, states in sweeps if run.conditions.typical]
+    typical = [states["on"] for run, states in sweeps if run.typical]
     if typical and typical[0].op1db_dbm is not None:
         power_axis.annotate(f"OP1dB {typical[0].op1db_dbm:.1f} dBm", (typical[0].ip1db_dbm, typical[0].op1db_dbm),
                             xytext=(-80, 12), textcoords="offset points", fontsize=7,
@@ -210,7 +197,7 @@ def det_plot(det_runs, source, name, path):
         output_dbm = np.array([reading.output_dbm for reading in readings])
         det_v = np.array([reading.det_v for reading in readings])
         style = dict(color=PROCESS_COLORS.get(run.conditions.process, "tab:purple"),
-                     linestyle=SUPPLY_STYLES.get(run.conditions.vdd, "-."), linewidth=1.5 if run.conditions.typical else 1.0)
+                     linestyle=SUPPLY_STYLES.get(run.conditions.vdd, "-."), linewidth=1.5 if run.typical else 1.0)
         det_axis.plot(output_dbm, det_v * 1e3, marker=".", markersize=3, **style)
         error_axis.plot(*curve_error_db(curve, output_dbm, det_v), marker=".", markersize=3, **style)
     det_axis.plot(curve.pout_dbm, curve.det_v * 1e3, color="tab:orange", linewidth=3, alpha=0.5, zorder=0)
@@ -234,31 +221,39 @@ def det_plot(det_runs, source, name, path):
                          f"The -8 to +2 dBm window is shaded.")
 
 
+def run_name(found):
+    """The folder of the sign-off run that made these runs, with links followed."""
+    return found[0].folder.resolve().parents[2].name
+
+
 def main(folder):
     folder = Path(folder)
-    name = folder.name
 
     # find the runs
-    smallsig, skipped = runs.find_runs(folder, "smallsig", "sp_on.raw")
+    smallsig, skipped = runs.find_runs(folder, "smallsig", "gain_on.raw")
     compression, more = runs.find_runs(folder, "compression", "on.raw")
-    skipped += more
+    skipped += more + [f"skipped compression/{run.name}: a stress run at the highest supplies, not a corner"
+                       for run in compression if run.name != run.corner]
+    compression = [run for run in compression if run.name == run.corner]
     det_runs, more = runs.find_runs(folder, "det", det_bench.RAW)
-    skipped += more
+    skipped += more + [f"skipped det/{run.name}: the plot shows the corners, not the mismatch samples"
+                       for run in det_runs if run.sample]
+    det_runs = [run for run in det_runs if not run.sample]
     for line in skipped:
         print(line, flush=True)
     sources = {runs.source_of(run.folder / "cells.spice") for run in smallsig + compression + det_runs}
     if len(sources) != 1:
         raise MeasurementError(f"the runs of {folder} mix the {' and the '.join(sorted(sources))}")
     source = sources.pop()
-    print(f"drawing from the {source}, run {name}", flush=True)
+    print(f"drawing from the {source} in {folder}", flush=True)
 
     # draw each plot
-    gain_plot(smallsig, source, name, DOC / "gain.png")
-    stability_plot(smallsig, source, name, DOC / "stability.png")
+    gain_plot(smallsig, source, run_name(smallsig), DOC / "gain.png")
+    stability_plot(smallsig, source, run_name(smallsig), DOC / "stability.png")
     sweeps = read_sweeps(compression)
-    compression_plot(sweeps, source, name, DOC / "compression.png")
-    ampm_plot(sweeps, source, name, DOC / "am_pm.png")
-    det_plot(det_runs, source, name, DOC / "det.png")
+    compression_plot(sweeps, source, run_name(compression), DOC / "compression.png")
+    ampm_plot(sweeps, source, run_name(compression), DOC / "am_pm.png")
+    det_plot(det_runs, source, run_name(det_runs), DOC / "det.png")
 
 
 if __name__ == "__main__":

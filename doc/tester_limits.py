@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from bench.compression import sweep, windows
-from eurypa import det, tone
+from eurypa import det, runs, tone
 from eurypa.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,47 +57,60 @@ def pump_rise(folder):
     return off.ip1db_dbm, needed, today, supply * 1e3
 
 
+def guard(errors, typical, run):
+    """The corners' worst error plus the mismatch samples' worst departure from the typical run."""
+    corners = [value for name, value in errors.items() if not runs.is_sample(name)]
+    samples = [value - errors[typical] for name, value in errors.items() if runs.is_sample(name)]
+    if not samples:
+        print(f"no mismatch samples in {run}: this limit covers the corners only", flush=True)
+    worst = max(0.0, max(corners)) + max([0.0] + samples)
+    print(f"corners {max(corners):+.2f} dB, samples {max([0.0] + samples):+.2f} dB about the typical run", flush=True)
+    return worst
+
+
 def main(run):
-    spec = Path(run) / "spec"
     curve = det.read_curve(ROOT / "data" / "det_curve.csv")
-    print(f"reading {spec}", flush=True)
+    print(f"reading {run}", flush=True)
 
     # read DET through the curve at each corner and sample
-    under, over_compression, samples = [], [], 0
+    det_runs, skipped = runs.find_runs(run, "det", "post.log")
+    for line in skipped:
+        print(line, flush=True)
+    under, over_compression, typical = {}, {}, None
     print("| det run | gain read | gain | first level at 2 dBm | compression read | compression |")
     print("|---|---|---|---|---|---|")
-    for post_log in sorted(spec.glob("det/*/post.log")):
-        name = post_log.parent.name
-        samples += "sample" in name
-        gain_read, gain_true, level, compression_read, compression_true = tester_reading(curve, *det_levels(post_log))
-        under.append(gain_true - gain_read)
+    for each in det_runs:
+        gain_read, gain_true, level, compression_read, compression_true = tester_reading(
+            curve, *det_levels(each.folder / "post.log"))
+        under[each.name] = gain_true - gain_read
+        if each.typical:
+            typical = each.name
         if level is None:
-            print(f"| {name} | {gain_read:.2f} dB | {gain_true:.2f} dB | none up to -8 dBm | | |")
+            print(f"| {each.name} | {gain_read:.2f} dB | {gain_true:.2f} dB | none up to -8 dBm | | |")
             continue
-        over_compression.append(compression_read - compression_true)
-        print(f"| {name} | {gain_read:.2f} dB | {gain_true:.2f} dB | {level:g} dBm | {compression_read:.2f} dB | "
+        over_compression[each.name] = compression_read - compression_true
+        print(f"| {each.name} | {gain_read:.2f} dB | {gain_true:.2f} dB | {level:g} dBm | {compression_read:.2f} dB | "
               f"{compression_true:.2f} dB |")
-    if not under:
-        raise MeasurementError(f"{spec}: no det run with a post.log")
-    if not samples:
-        print(f"no mismatch samples in {spec}: the limits below cover the corners only", flush=True)
+    if typical is None:
+        raise MeasurementError(f"{run} holds no det run at tt, 2.5 V, 25 C")
 
     # read the pump's action from the compression sweeps
     needed = []
     print("\n| compression run | IP1dB, pump off | rise needed | rise today | supply current |")
     print("|---|---|---|---|---|")
-    for folder in sorted(path.parent for path in spec.glob("compression/*/off.raw")):
-        ip1db, rise, today, current = pump_rise(folder)
+    for each in runs.find_runs(run, "compression", "off.raw")[0]:
+        ip1db, rise, today, current = pump_rise(each.folder)
         needed.append(rise)
-        print(f"| {folder.name} | {ip1db:.2f} dBm | {rise:.3f} dB | {today:+.3f} dB | {current:.2f} mA |")
-    if not needed:
-        raise MeasurementError(f"{spec}: no compression run")
+        print(f"| {each.name} | {ip1db:.2f} dBm | {rise:.3f} dB | {today:+.3f} dB | {current:.2f} mA |")
 
-    # derive the limits
-    print(f"\ngain limit: {SPEC_GAIN_DB + max(0.0, max(under)):.2f} dB at {GAIN_LEVEL_DBM:g} dBm "
-          f"(largest under-reading {max(under):.2f} dB)")
-    print(f"compression limit: {1.0 - max(0.0, max(over_compression)):.2f} dB "
-          f"(largest over-reading {max(over_compression):.2f} dB)")
+    # derive the limits, adding the samples' spread about the typical run to the corners' worst
+    if typical not in over_compression:
+        raise MeasurementError(f"the typical det run of {run} does not read +2 dBm of output by -8 dBm of input")
+    gain_guard = guard(under, typical, run)
+    compression_guard = guard(over_compression, typical, run)
+    print(f"\ngain limit: {SPEC_GAIN_DB + gain_guard:.2f} dB at {GAIN_LEVEL_DBM:g} dBm "
+          f"(largest under-reading {gain_guard:.2f} dB)")
+    print(f"compression limit: {1.0 - compression_guard:.2f} dB (largest over-reading {compression_guard:.2f} dB)")
     print(f"pump rise needed at the pump-off IP1dB: {min(needed):.3f} to {max(needed):.3f} dB")
 
 

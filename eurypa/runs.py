@@ -45,7 +45,18 @@ class Run:
         return self.name
 
     @property
+    def sample(self):
+        return is_sample(self.name)
+
+    @property
+    def typical(self):
+        """The run at the typical conditions, which a mismatch sample at those conditions is not."""
+        return self.conditions.typical and not self.sample
+
+    @property
     def label(self):
+        if self.sample:
+            return self.name.replace("_", " ")
         if self.name == self.corner:
             return self.name
         return f"{self.corner} at {self.conditions.vdd:g} V"

@@ -34,38 +34,45 @@ def number(word):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def subcircuit(text, cell):
-    """(ports, body lines) of one subcircuit of a netlist, continuation lines joined."""
+def joined(text):
+    """The lines of a netlist with continuation lines joined to the line they continue."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
-    # find the definition and its end
-    cell = cell.lower()
+
+def bounds(lines, cell):
+    """(index of the '.subckt' line, index of its '.ends' line) of one subcircuit."""
     start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            start = index
-        elif start is not None and words and words[0].lower() == ".ends":
-            ports = [word.lower() for word in lines[start].split()[2:] if "=" not in word]
-            return ports, lines[start + 1:index]
-    raise MeasurementError(f"the netlist has no complete subcircuit {cell}")
-
-
-def definition(text, cell):
-    """The lines of one subcircuit, from its '.subckt' line to its '.ends' line."""
-    lines, start = text.splitlines(), None
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             start = index
         elif start is not None and words and words[0].lower() == ".ends":
-            return lines[start:index + 1]
+            return start, index
     raise MeasurementError(f"the netlist has no complete subcircuit {cell.lower()}")
+
+
+def ports_of(line):
+    return [word for word in line.split()[2:] if "=" not in word]
+
+
+def subcircuit(text, cell):
+    """(ports, body lines) of one subcircuit of a netlist, continuation lines joined."""
+    lines = joined(text)
+    start, end = bounds(lines, cell)
+    return [port.lower() for port in ports_of(lines[start])], lines[start + 1:end]
+
+
+def definition(text, cell):
+    """The lines of one subcircuit, from its '.subckt' line to its '.ends' line."""
+    lines = text.splitlines()
+    start, end = bounds(lines, cell)
+    return lines[start:end + 1]
 
 
 def lump(text, cell):
@@ -103,28 +110,15 @@ def lump(text, cell):
 
 def annotate(schematic, lumped):
     """The schematic text with the lumped capacitors placed inside its subcircuit."""
-    lines = schematic.splitlines()
-    names = {port.lower(): port for port in _ports(lines, lumped.cell)}
+    lines = joined(schematic)
+    start, end = bounds(lines, lumped.cell)
+    names = {port.lower(): port for port in ports_of(lines[start])}
     missing = sorted(set(lumped.ports) - set(names))
     if missing:
         raise MeasurementError(f"the schematic of {lumped.cell} lacks the extracted ports {', '.join(missing)}")
 
-    # write one capacitor for each pair of ports
+    # write one capacitor for each pair of ports, ahead of the subcircuit's end
     added = ["* wiring capacitance lumped from the extraction"]
     for index, ((first, second), value) in enumerate(sorted(lumped.between.items())):
         added.append(f"cwire{index} {names[first]} {names[second]} {value:.6g}")
-
-    # place them ahead of the subcircuit's end
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".ends" and words[1].lower() == lumped.cell.lower():
-            return "\n".join(lines[:index] + added + lines[index:]) + "\n"
-    raise MeasurementError(f"the schematic of {lumped.cell} has no '.ends {lumped.cell}' line")
-
-
-def _ports(lines, cell):
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise MeasurementError(f"the schematic has no subcircuit {cell}")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"

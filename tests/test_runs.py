@@ -80,3 +80,11 @@ def test_source_of_the_cells(tmp_path):
     schematic.write_text("* The cells of bench det\n.subckt eurypa_bias IREF\n")
     assert runs.source_of(extracted) == "extracted core"
     assert runs.source_of(schematic) == "schematic core"
+
+
+def test_a_sample_at_typical_conditions_is_not_the_typical_run(tmp_path):
+    typical = runs.Conditions("tt", 2.5, 25.0)
+    sample = runs.Run("det", "tt_sample_7", tmp_path, typical)
+    nominal = runs.Run("det", "tt_temp_25_vdd_2.5", tmp_path, typical)
+    assert (sample.sample, sample.typical, sample.label) == (True, False, "tt sample 7")
+    assert (nominal.sample, nominal.typical, nominal.label) == (False, True, "tt at 2.5 V")

@@ -24,7 +24,7 @@ The pair, the varactors, the pump switch, the bias mirror and the detector are d
 
 ## Results
 
-The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on commit 9ba7582 (`signoff run signoff/eurypa.toml`), whose analog circuits are this tree's (its control logic drove BIAS_EN from an sg13g2_buf_2, where the routed logic now has an sg13g2_buf_1), which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model's rows come from runs of its bench alone, one corner at a time, which `doc/notes/model.md` names.
+The extracted columns are the sign-off's figures: the five drawn cells and the control logic's kit cells simulated from their extraction, in the CI run of `make test` on commit b23a7f9 (`signoff run signoff/eurypa.toml`), whose circuits are this tree's, which covers tt, ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C), DET at 25 C and three supplies at each process corner, and 30 fixed-seed mismatch samples at typical. The schematic column is the same tree with every cell from its schematic, at tt only (`signoff sim` with `--schematic` and `--corner tt`); the matches are tuned for the drawn core, so the schematic runs a little off tune. Typical is tt, 2.5 V, 25 C, with the rows that name the highest supplies at 2.625 V and 1.26 V. The model's rows come from the model bench of the same run.
 
 | row | limit | schematic, typical | extracted, typical | extracted, worst, where | status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The extracted columns are the sign-off's figures: the five drawn cells and the c
 | IP1dB, pump on minus pump off | at least 1 dB | -0.20 dB | -0.06 dB | -0.07 dB, ss_cold | open |
 | AM-PM up to IP1dB | at most 8 deg | 0.62 deg | 0.34 deg | 1.12 deg, ss_cold | met |
 | DET against the fixed curve, -8 to +2 dBm out | at most 2 dB | 0.65 dB | 0.00 dB | 1.06 dB, ff_cold, 2.375 V | met |
-| the same, 30 mismatch samples | at most 2 dB | | | 0.63 dB, sample 7 | met |
+| the same, 30 mismatch samples | at most 2 dB | | | 0.86 dB, sample 25 | met |
 | Rollett K, differential, 1 to 120 GHz | above 1 | 4.99 | 2.12 | 1.58, ff_cold | met |
 | Rollett K, common mode, 1 to 120 GHz | above 1 | 2.01 | 1.74 | 1.39, ff_cold | met |
 | DC power, normal mode | at most 100 mW | 66.6 mW | 65.6 mW | | met (typical only) |
@@ -43,8 +43,8 @@ The extracted columns are the sign-off's figures: the five drawn cells and the c
 | largest sg13_lv voltage up to OP1dB, 2.625 V, 1.26 V | at most 1.32 V | 1.27 V | 1.26 V | 1.27 V, ss_hot | met |
 | pair current after the supply ramps, over design | 0.8 to 1.2 | 1.012 | 1.012 | 1.018, ss_cold | met |
 | overshoot after a 10% step of IREF | at most 20% | 0% | 0% | 0%, ss_cold | met |
-| model OP1dB against the transistors | at most 1 dB | | 0.36 dB | 0.43 dB, ss_hot | met in runs of the model bench alone |
-| two-tone IMD3 per tone at 6 dB back-off, from the model, stretch | at most -30 dBc | | -39.2 dBc | -39.0 dBc, ss_hot | met in runs of the model bench alone |
+| model OP1dB against the transistors | at most 1 dB | | 0.36 dB | 0.43 dB, ss_hot | met |
+| two-tone IMD3 per tone at 6 dB back-off, from the model, stretch | at most -30 dBc | | -39.2 dBc | -39.0 dBc, ss_hot | met |
 
 The DET curve was made from the extracted core at typical, which is why the schematic reads 0.65 dB from it: the drawn base wiring takes about 16% of the detector's tap.
 
@@ -59,14 +59,14 @@ The project adds rows of its own, from the design reviews:
 | idle current, EN low, 2.625 V | at most 20 uA | 16.3 uA | 16.3 uA | 18.3 uA, ff_cold | met |
 | largest sg13_lv voltage, EN low | at most 1.32 V | 1.26 V | 1.26 V | 1.26 V | met |
 | recovery after EN, PUMP_EN or TEST changes | at most 500 ns | 27 ns | 27 ns | 31 ns, ss_cold | met |
-| pair current from the mirror, 30 mismatch samples | 0.8 to 1.2 | | | 1.043, sample 13 | met |
+| pair current from the mirror, 30 mismatch samples | 0.8 to 1.2 | | | 0.982 to 1.041, 1.041 at sample 19 | met |
 | DET change with ten times longer holds | at most 0.1 dB | 0.018 dB | 0.037 dB | 0.052 dB, ss_hot, 2.625 V | met |
 | DET against output when PUMP_EN toggles | at most 0.25 dB | 0.021 dB | 0.027 dB | 0.049 dB, ff_cold, 2.375 V | met |
-| model OP1dB, pump on | at least 2 dBm | | 6.39 dBm | 5.55 dBm, ss_hot | met in runs of the model bench alone |
+| model OP1dB, pump on | at least 2 dBm | | 6.39 dBm | 5.55 dBm, ss_hot | met |
 
 At +4 dBm of input the largest Vce on the extracted core is 1.71 V at typical and 1.88 V at ff_cold (compression bench, overdrive pass), so the datasheet gives -4.5 dBm as the absolute maximum input at 2.625 V, the highest level of the sweep at which every HBT stays within 1.6 V at ff_cold. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
-The plots below are drawn by `make plots RUN=build/ci-9ba7582` from the CI run of commit 9ba7582 on the extracted core, at tt, ss_hot, ss_cold and ff_cold, with DET at each process corner at 25 C and three supplies. The gain against frequency is the transducer gain from the smallsig bench's S-parameters, taken from a 100 ohm source through the benches' balun into the PA-input model, and it agrees with the deck's own ac run to 0.01 dB over the band.
+The plots below are drawn by `make plots RUN=FOLDER` from the extracted core at tt, ss_hot, ss_cold and ff_cold. Compression, AM-PM and DET come from the CI run of commit b23a7f9, with DET at each process corner at 25 C and three supplies. The gain, K and mu come from the smallsig bench at the same four corners on this tree (`make smallsig CORNER=tt,ss_hot,ss_cold,ff_cold`), whose deck now also writes the gain curve of its own source and load from 40 to 80 GHz. Its figures equal those of the CI run.
 
 ![Transducer gain against frequency](doc/gain.png)
 

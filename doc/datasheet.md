@@ -2,7 +2,7 @@
 
 eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It drives the power amplifier of one element of a 57 to 64 GHz beamforming transmitter from the upconversion mixer, and keeps OFDM constellations clean at back-off. A cascode npn13G2 pair gives about 14 dB of gain and an output 1 dB compression point of about 6 dBm at typical into the PA's input. A self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A squaring detector gives a DC voltage, DET, with which a production tester reads the output power without mm-wave instruments. The IP runs from 2.375 to 2.625 V over -20 to 85 C, takes 100 uA of reference current from the chip, and is controlled by three CMOS pins on the chip's 1.2 V core supply.
 
-Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit 9ba7582. Its analog circuits are those of this release. Its control logic drove BIAS_EN from an sg13g2_buf_2, where the routed logic of this release has an sg13g2_buf_1. BIAS_EN is a static enable, and the modes bench at tt (extracted, `signoff sim signoff/eurypa.toml modes --corner tt`) reads 27.3 ns of mode recovery with the buf_1, against 27 ns in that CI run.
+Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit b23a7f9, whose circuits are those of this release.
 
 ## Pins
 
@@ -65,12 +65,12 @@ Corners: tt (2.5 V, 25 C), ss_hot (ss, 2.375 V, 85 C), ss_cold (ss, 2.375 V, -20
 | DET at -8 dBm output | 25 C | 0.147 | 0.158 | 0.169 | V | extracted, det |
 | DET at +2 dBm output | 25 C | 0.433 | 0.455 | 0.474 | V | extracted, det |
 | DET error against the fixed curve | -8 to +2 dBm out, 25 C | | 0.00 | 1.06 | dB | extracted, det |
-| DET error, 30 mismatch samples | -8 to +2 dBm out, tt | | | 0.63 | dB | extracted, det |
+| DET error, 30 mismatch samples | -8 to +2 dBm out, tt | | | 0.86 | dB | extracted, det |
 | pair current over design | after the supply ramps | 1.002 | 1.012 | 1.018 | | extracted, startup |
-| pair current over design | 30 mismatch samples, tt | 0.993 | | 1.043 | | extracted, bias |
+| pair current over design | 30 mismatch samples, tt | 0.982 | | 1.041 | | extracted, bias |
 | overshoot after a 10% step of IREF | | | 0 | 0 | % | extracted, startup |
 | mode change to settled | any pin | | 27 | 31 | ns | extracted, modes |
-| model OP1dB against the extracted core | each corner, pump on | 0.03 | 0.36 | 0.43 | dB | model against extracted, model bench |
+| model OP1dB against the extracted core | each corner, pump on | 0.03 | 0.36 | 0.43 | dB | model against extracted, model |
 | IMD3 per tone | two tones, 6 dB total back-off from OP1dB, pump on | -39.2 | -39.2 | -39.0 | dBc | model, model bench |
 | EVM, 64-QAM OFDM | 6 dB back-off from OP1dB, pump on | | 3.0 | | % | model at tt, `make evm` |
 | EVM, 64-QAM OFDM | 8 dB back-off from OP1dB, pump on | | 1.7 | | % | model at tt, `make evm` |
@@ -79,11 +79,11 @@ The linearizer does not reach its row: it moves IP1dB by less than 0.1 dB, and t
 
 ## Typical curves
 
-The curves are drawn by `make plots RUN=FOLDER` (`doc/plots.py`) from the same CI run of the extracted core, at the four corners, and with DET at each process corner at 25 C and three supplies.
+The curves are drawn by `make plots RUN=FOLDER` (`doc/plots.py`) from the extracted core at the four corners. Compression, AM-PM and DET come from the same CI run, with DET at each process corner at 25 C and three supplies. The gain, K and mu come from the smallsig bench at the four corners on this release (`make smallsig CORNER=tt,ss_hot,ss_cold,ff_cold`), whose deck also writes the gain curve from 40 to 80 GHz; its figures equal the CI run's.
 
 ![Transducer gain against frequency, pump on](gain.png)
 
-The gain is the transducer gain from a 100 ohm source through the benches' balun into the PA-input model, from the smallsig bench's S-parameters. With the pump off it lies within 0.001 dB of these curves in the band.
+The gain is the transducer gain from a 100 ohm source through the benches' balun into the PA-input model, from the smallsig deck's ac analysis in its own source and load. With the pump off it lies within 0.001 dB of these curves in the band.
 
 ![Output power and gain against available input power, pump on and off](compression.png)
 
@@ -121,7 +121,7 @@ These come from `signoff sim signoff/eurypa.toml logic` and `signoff sim signoff
 
 A memoryless complex-envelope model of the amplifier at 60 GHz is in `model/envelope.py`, with one parameter set for each pump state. Its output envelope is y = A(|x|) exp(j Phi(|x|)) x/|x|, with Rapp's law for the gain, A(r) = g r / (1 + (g r / s)^(2p))^(1/(2p)), and a Saleh-type law of fitted order for the phase, held at its value at the top of the fitted sweep. You can use it for system simulations, such as the EVM of an OFDM signal at back-off.
 
-The model bench (`bench/model.py`) fits it at each corner from stepped 60 GHz sweeps of the schematic cells, with each drawn cell's wiring capacitance read from its extraction and lumped at its ports, and compares it with the same sweep of the extracted core. The figures in the table above come from runs of that bench alone at each corner (`signoff sim signoff/eurypa.toml model --corner CORNER`), and the design note on the model gives each run.
+The model bench (`bench/model.py`) fits it at each corner from stepped 60 GHz sweeps of the schematic cells, with each drawn cell's wiring capacitance read from its extraction and lumped at its ports, and compares it with the same sweep of the extracted core. The figures below come from the model bench of the same CI run, and equal those of the runs of the bench alone that the design note on the model gives.
 
 | corner | model OP1dB | extracted OP1dB | difference | IMD3 per tone at 6 dB back-off |
 |---|---|---|---|---|

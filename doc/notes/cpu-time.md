@@ -40,4 +40,4 @@ The table above predates the model and the control logic. Their benches were tim
 | flow (stock OpenROAD flow on 2 cores, then timing at both corners) | 1, and once more by `make flow` before the rebuilt check | 75 to 90 s | 5 |
 | logic (Icarus bench and reset test) | 1 | 2 s | 0 |
 
-These add about 25 CPU-minutes to the 356 above. With eight runs at a time they lengthen the job by a few minutes of wall time, which leaves it near 55 minutes on this machine.
+These add about 25 CPU-minutes to the 356 above. The CI run of commit b23a7f9, the first with them, took 54.4 minutes on this machine, with 351 CPU-minutes of user time, of which the spec check took 2671 s of wall time and the three planted faults 319 s. The flow runs twice in that job, once by `make flow` ahead of the rebuilt check and once as its bench, which costs about 80 s of wall time.
