@@ -12,17 +12,20 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices
 PUMP_VOLTS ?= 0.3
 PUMP_PHASES ?= 0,45,90,135,180,225,270,315
 BENCHES := compression smallsig det det_hold bias startup pump modes idle band
+LAYOUT := build/layout/eurypa_core.gds
 
 .PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
 
 # typical-corner chain and its results table
-main: venv
+# A missed row is an entry of the table; a row that no run measured fails the target.
+main: venv $(LAYOUT)
 	signoff sim signoff/eurypa.toml $(BENCHES) --corner tt --samples 0 --out build/main || \
 	  echo "signoff sim reports missed or unmeasured rows; the table says which"
 	@cat build/main/spec/table.md
+	python3 -m bench.unmeasured build/main/spec/table.md
 
 # everything that CI runs
-test: pytest layout signoff pending
+test: pytest $(LAYOUT) signoff pending
 
 venv: .venv/installed
 
@@ -38,11 +41,15 @@ pytest: venv
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -r layout/core.py
 
+# the whole core, drawn once for the benches that simulate it
+$(LAYOUT): layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells= -r layout/core.py
+
 # the picture of the drawn core in doc/, generated from the floorplan
 core-png:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -rd png=doc/core.png -r layout/core.py
 
-signoff: venv layout
+signoff: venv $(LAYOUT)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -54,7 +61,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner: make compression CORNER=ss_hot
-$(BENCHES): venv
+$(BENCHES): venv $(LAYOUT)
 	signoff sim signoff/eurypa.toml $@ --corner $(CORNER) --samples 0 --out build/sim-$@
 
 # DET fixed curve, made once from a typical schematic run and committed
@@ -113,7 +120,7 @@ clean:
 .PHONY: model evm
 MODEL_RUN ?= build/sim-model
 
-model: venv
+model: venv $(LAYOUT)
 	signoff sim signoff/eurypa.toml model --corner $(CORNER) --samples 0 --out $(MODEL_RUN)
 
 # EVM of a 64-QAM 802.11ad OFDM signal through the typical model, outside CI

@@ -1,14 +1,43 @@
 """Band-edge linearizer figures"""
 
+import sys
 from pathlib import Path
 
-from bench.compression import environment, sweep
+from bench import levels, runner
+from bench.compression import sweep
+from bench.runner import environment
 from eurypa import compression, figures
+
+EDGES = (57, 64)
+PASSES = [(gigahertz, state) for gigahertz in EDGES for state in ("on", "off")]
+
+
+def simulate():
+    """Run both pump states at each band edge, at the corner's levels for that edge."""
+    corner = runner.Corner.from_environment()
+    drives = []
+    for gigahertz in EDGES:
+        powers = levels.levels_dbm(corner.name, gigahertz)
+        drives.append(levels.envelope(f"venv{gigahertz}", f"env{gigahertz}", powers))
+        runner.progress("band", f"corner {corner.name}, {gigahertz} GHz levels {powers[1]:g} to {powers[-1]:g} dBm")
+
+    # step through the four passes
+    control = []
+    for gigahertz, state in PASSES:
+        control += [f"alterparam freq={gigahertz}e9", f"alterparam pump_en={1 if state == 'on' else 0}", "reset",
+                    "tran 1p 4.1n 0 1p", f"write band{gigahertz}_{state}.raw"]
+    text = runner.deck(corner, corner.netlist, "band.sp", [*drives, ".save v(srcp) v(srcn) v(outp) v(outn)"], control)
+    runner.simulate("band", corner.folder, text, [f"band{gigahertz}_{state}.raw" for gigahertz, state in PASSES])
 
 
 def main():
+    simulate()
+    measure()
+
+
+def measure():
     folder = Path(environment("SIGNOFF_DIR"))
-    for gigahertz in (57, 64):
+    for gigahertz in EDGES:
         on = sweep(folder, f"band{gigahertz}_on", gigahertz * 1e9)
         off = sweep(folder, f"band{gigahertz}_off", gigahertz * 1e9)
 
@@ -23,4 +52,5 @@ def main():
 
 
 if __name__ == "__main__":
-    figures.run(main)
+    # 'measure' reads an existing run folder without simulating it again
+    figures.run(measure if sys.argv[1:] == ["measure"] else main)

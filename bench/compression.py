@@ -1,21 +1,20 @@
 """Compression bench figures"""
 
-import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from bench import levels, runner
+from bench.levels import FIRST_LEVEL, LEVEL_TIME, LEVELS
+from bench.runner import environment
 from eurypa import compression, figures, netlist, rawfile, stress, tone
-from eurypa.errors import MeasurementError
 
 FREQUENCY = 60e9
-LEVELS = 10
-FIRST_LEVEL = 0.1e-9
-LEVEL_TIME = 0.4e-9
-ANALYSED_TIME = 0.2e-9
 PASSES = ("on", "off", "test")
 OVERDRIVE_WINDOW = (0.3e-9, 0.5e-9)
+SETTINGS = {"on": ("pump_en=1", "test=0"), "off": ("pump_en=0", "test=0"), "test": ("pump_en=1", "test=1")}
 
 
 @dataclass
@@ -36,21 +35,15 @@ class Sweep:
         return list(range(np.flatnonzero(self.input_dbm >= self.ip1db_dbm)[0] + 1))
 
 
-def windows(levels=range(LEVELS)):
+def windows(chosen=range(LEVELS)):
     """(start, stop) of the analysed end of each level."""
-    return [(FIRST_LEVEL + (level + 1) * LEVEL_TIME - ANALYSED_TIME, FIRST_LEVEL + (level + 1) * LEVEL_TIME) for level in levels]
+    every = levels.windows()
+    return [every[level] for level in chosen]
 
 
 def level_at(time):
     """The level whose analysed window holds a time; a window's end belongs to its own level."""
     return int(np.clip(np.ceil((time - FIRST_LEVEL) / LEVEL_TIME - 1e-6) - 1, 0, LEVELS - 1))
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasurementError(f"the environment variable {name} is not set")
-    return value
 
 
 def sweep(folder, name, frequency=FREQUENCY):
@@ -69,8 +62,14 @@ def sweep(folder, name, frequency=FREQUENCY):
     try:
         result.ip1db_dbm, result.op1db_dbm = compression.compression_point(input_dbm, result.gain_db)
     except compression.NoCompressionError as error:
-        result.unreached = f"pump {name} pass: {error}" if name != "test" else f"TEST high pass: {error}"
+        result.unreached = f"{describe_pass(name)}: {error}"
+        return result
+    compression.check_bracket(input_dbm, result.ip1db_dbm, describe_pass(name))
     return result
+
+
+def describe_pass(name):
+    return "TEST high pass" if name == "test" else f"pump {name} pass"
 
 
 def dc_power_mw(sweep, vcc, vddl):
@@ -95,7 +94,44 @@ def describe(name, pair):
                  f"{name_of_pass} pass{level}, {peak.time * 1e9:.4g} ns")
 
 
+def stress_nodes(deck):
+    """The terminal nodes of every HBT and sg13_lv device of a deck, which the stress figures read."""
+    devices = netlist.find_devices(deck, ["npn13g2", *netlist.LV_MODELS])
+    return sorted({node for device in devices for node in device.nodes.values() if node != "0"})
+
+
+def passes():
+    """The control lines of the four passes, each with its pin settings."""
+    lines = []
+    for name in PASSES:
+        lines += [f"alterparam {setting}" for setting in SETTINGS[name]]
+        lines += ["reset", "tran 1p 4.1n 0 1p", f"write {name}.raw"]
+    lines += [f"alterparam {setting}" for setting in SETTINGS["on"]]
+    return lines + ["alterparam overdrive=1", "reset", "tran 1p 0.5n 0 1p", "write over.raw"]
+
+
+def simulate():
+    """Run the four passes at the corner's levels, saving only the nodes that the figures read."""
+    corner = runner.Corner.from_environment()
+    powers = levels.levels_dbm(corner.name)
+    drive = levels.envelope("venv", "env", powers)
+    runner.progress("compression", f"corner {corner.name}, VCC {corner.vdd:g} V, levels {powers[1]:g} to {powers[-1]:g} dBm")
+
+    # find the stress nodes in the deck, then save only those and the ports
+    probe = corner.folder / "devices.sp"
+    probe.write_text(runner.deck(corner, corner.netlist, "compression.sp", [drive]))
+    nodes = ["srcp", "srcn", "outp", "outn", *stress_nodes(probe)]
+    saves = [".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
+    text = runner.deck(corner, corner.netlist, "compression.sp", [drive, *saves, ".save i(vvcc) i(vvddl)"], passes())
+    runner.simulate("compression", corner.folder, text, [f"{name}.raw" for name in (*PASSES, "over")])
+
+
 def main():
+    simulate()
+    measure()
+
+
+def measure():
     folder = Path(environment("SIGNOFF_DIR"))
     vcc, vddl = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDL"))
 
@@ -154,4 +190,5 @@ def main():
 
 
 if __name__ == "__main__":
-    figures.run(main)
+    # 'measure' reads an existing run folder without simulating it again
+    figures.run(measure if sys.argv[1:] == ["measure"] else main)

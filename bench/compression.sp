@@ -1,4 +1,5 @@
-eurypa compression at 60 GHz
+* eurypa compression at 60 GHz
+* bench/compression.py adds the corner's levels (venv) and the passes.
 
 .include fixture.sp
 
@@ -11,7 +12,6 @@ vtest test_drive 0 {vddl*test}
 
 * stepped drive
 * The overdrive pass holds +4 dBm for 0.4 ns instead.
-.include levels.sp
 venv_over env_over 0 pwl(0.0000n 0.00000 0.1000n 0.00000 0.1100n 1.41757 0.5000n 1.41757)
 * The pass is picked through a node, because ngspice misreads brace expressions
 * next to node voltages in a B-source.
@@ -24,24 +24,3 @@ bsrcn srcn 0 v = -0.5*(v(env)*(1-v(select)) + v(env_over)*v(select))*sin(2*pi*60
 * The step (16 points a cycle) and tolerance halve the run again, at the cost of about 0.1 dB of
 * gain and a few degrees of absolute phase, the same at every level.
 .options klu reltol=1e-3
-
-.control
-tran 1p 4.1n 0 1p
-write on.raw
-alterparam pump_en=0
-reset
-tran 1p 4.1n 0 1p
-write off.raw
-alterparam pump_en=1
-alterparam test=1
-reset
-tran 1p 4.1n 0 1p
-write test.raw
-alterparam test=0
-alterparam overdrive=1
-reset
-tran 1p 0.5n 0 1p
-write over.raw
-.endc
-
-.end

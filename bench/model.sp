@@ -11,8 +11,7 @@ ven en_drive 0 {vddl}
 vpump pump_drive 0 {vddl*pump_en}
 vtest test_drive 0 0
 
-* stepped drive
-.include levels.sp
+* stepped drive, the corner's levels (venv) added by bench/model.py
 bsrcp srcp 0 v = 0.5*v(env)*sin(2*pi*60e9*time)
 bsrcn srcn 0 v = -0.5*v(env)*sin(2*pi*60e9*time)
 

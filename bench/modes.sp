@@ -5,11 +5,11 @@ eurypa mode changes
 .param en_start=1 en_end=1 pump_step=1 test_step=1 drive=1
 
 * logic pins with 100 ps edges
-* EN changes at 1 ns, PUMP_EN falls at 2 ns and rises at 5 ns, TEST rises at 8 ns and falls
-* at 11 ns; each pass picks its steps with the parameters above.
+* EN changes at 1 ns, PUMP_EN falls at 2 ns and rises at 4 ns, TEST rises at 6 ns and falls
+* at 8 ns; each pass picks its steps with the parameters above.
 ven en_drive 0 pwl(0 {vddl*en_start} 1n {vddl*en_start} 1.1n {vddl*en_end})
-vpump pump_drive 0 pwl(0 {vddl} 2n {vddl} 2.1n {vddl*(1-pump_step)} 5n {vddl*(1-pump_step)} 5.1n {vddl})
-vtest test_drive 0 pwl(0 0 8n 0 8.1n {vddl*test_step} 11n {vddl*test_step} 11.1n 0)
+vpump pump_drive 0 pwl(0 {vddl} 2n {vddl} 2.1n {vddl*(1-pump_step)} 4n {vddl*(1-pump_step)} 4.1n {vddl})
+vtest test_drive 0 pwl(0 0 6n 0 6.1n {vddl*test_step} 8n {vddl*test_step} 8.1n 0)
 
 * -12 dBm at 60 GHz
 * The drive reaches the B-source through a node, because ngspice misreads
@@ -28,7 +28,7 @@ bsrcn srcn 0 v = -v(drive_level)*sin(2*pi*60e9*time)
 .control
 * PUMP_EN and TEST stepped while driven
 save v(xdut.ei) i(l.xdut.xpn.lf) v(en) v(pump_en) v(test)
-tran 1p 14n 0 1p
+tran 1p 10n 0 1p
 write steps.raw
 
 * EN rising from the idle state, no drive

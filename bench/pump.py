@@ -1,11 +1,16 @@
 """Pump bench figures"""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from bench.compression import FREQUENCY, environment, sweep, windows
+from bench import levels, runner
+from bench.compression import FREQUENCY, sweep, windows
+from bench.runner import environment
 from eurypa import figures, tone
+
+STATES = ("on", "off")
 
 
 def second_harmonic(each, node):
@@ -25,7 +30,25 @@ def at_power(input_dbm, values, power):
     return float(np.interp(power, input_dbm, values))
 
 
+def simulate():
+    """Run both pump states at the corner's levels, saving the ports, E and P."""
+    corner = runner.Corner.from_environment()
+    powers = levels.levels_dbm(corner.name)
+    runner.progress("pump", f"corner {corner.name}, levels {powers[1]:g} to {powers[-1]:g} dBm")
+    control = []
+    for state in STATES:
+        control += [f"alterparam pump_en={1 if state == 'on' else 0}", "reset", "tran 1p 4.1n 0 1p", f"write pump_{state}.raw"]
+    saves = ".save v(srcp) v(srcn) v(outp) v(outn) v(xdut.ei) v(xdut.pv)"
+    text = runner.deck(corner, corner.netlist, "pump.sp", [levels.envelope("venv", "env", powers), saves], control)
+    runner.simulate("pump", corner.folder, text, [f"pump_{state}.raw" for state in STATES])
+
+
 def main():
+    simulate()
+    measure()
+
+
+def measure():
     folder = Path(environment("SIGNOFF_DIR"))
     on, off = sweep(folder, "pump_on"), sweep(folder, "pump_off")
 
@@ -54,4 +77,5 @@ def main():
 
 
 if __name__ == "__main__":
-    figures.run(main)
+    # 'measure' reads an existing run folder without simulating it again
+    figures.run(measure if sys.argv[1:] == ["measure"] else main)

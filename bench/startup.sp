@@ -22,21 +22,23 @@ vsrcn srcn 0 0
 
 * three supply orders, then a 10% step of the reference
 * The pair current is the current of Lf in the pump network, which carries the whole emitter
-* current of the pair to RE in DC.
+* current of the pair to RE in DC. The ramps are quasi-static over 100 us, so the step follows
+* the integrator's error control up to 200 ns rather than a fixed 20 ns. A 1 us cap stopped on a
+* timestep too small as the pair woke with VDDL still down.
 .control
 save l.xdut.xpn.lf#branch i(vsense)
-tran 10n 120u 0 20n
+tran 100n 120u 0 200n
 write together.raw
 alterparam vddl_start=101u
 reset
 save l.xdut.xpn.lf#branch i(vsense)
-tran 10n 206u 0 20n
+tran 100n 206u 0 200n
 write vcc_first.raw
 alterparam vcc_start=101u
 alterparam vddl_start=1u
 reset
 save l.xdut.xpn.lf#branch i(vsense)
-tran 10n 206u 0 20n
+tran 100n 206u 0 200n
 write vddl_first.raw
 alterparam ramp_time=0
 alterparam vcc_start=0

@@ -57,14 +57,14 @@ def table(bench, rows):
 
 def main(folder):
     folder = Path(folder)
-    print(f"reading the post logs of {folder}", file=sys.stderr, flush=True)
+    print(f"reading the figure logs of {folder}", file=sys.stderr, flush=True)
     tables = []
     for bench in BENCHES:
-        found, skipped = runs.find_runs(folder, bench, "post.log")
+        found, skipped = runs.find_runs(folder, bench, runs.FIGURE_LOGS)
         for line in skipped:
             print(line, file=sys.stderr, flush=True)
         print(f"{bench}: {len(found)} runs, {', '.join(run.name for run in found)}", file=sys.stderr, flush=True)
-        measured = [(run.label, run.typical, runs.read_figures(run.folder / "post.log")) for run in found]
+        measured = [(run.label, run.typical, runs.read_figures(runs.figure_log(run.folder))) for run in found]
         if not any(typical for _, typical, _ in measured):
             print(f"{bench}: no run at tt, 2.5 V, 25 C, so the typical column is empty", file=sys.stderr, flush=True)
         tables.append(table(bench, summarize(measured)))

@@ -226,6 +226,14 @@ def run_name(found):
     return found[0].folder.resolve().parents[2].name
 
 
+def single_source(found, bench):
+    """The one view that every run of a bench simulated."""
+    sources = {runs.source_of(run.folder) for run in found}
+    if len(sources) != 1:
+        raise MeasurementError(f"the {bench} runs mix the {' and the '.join(sorted(sources))}")
+    return sources.pop()
+
+
 def main(folder):
     folder = Path(folder)
 
@@ -241,19 +249,17 @@ def main(folder):
     det_runs = [run for run in det_runs if not run.sample]
     for line in skipped:
         print(line, flush=True)
-    sources = {runs.source_of(run.folder / "cells.spice") for run in smallsig + compression + det_runs}
-    if len(sources) != 1:
-        raise MeasurementError(f"the runs of {folder} mix the {' and the '.join(sorted(sources))}")
-    source = sources.pop()
-    print(f"drawing from the {source} in {folder}", flush=True)
+    sources = {bench: single_source(found, bench) for bench, found in
+               (("smallsig", smallsig), ("compression", compression), ("det", det_runs))}
+    print(f"drawing from {folder}: " + ", ".join(f"{bench} on the {source}" for bench, source in sources.items()), flush=True)
 
     # draw each plot
-    gain_plot(smallsig, source, run_name(smallsig), DOC / "gain.png")
-    stability_plot(smallsig, source, run_name(smallsig), DOC / "stability.png")
+    gain_plot(smallsig, sources["smallsig"], run_name(smallsig), DOC / "gain.png")
+    stability_plot(smallsig, sources["smallsig"], run_name(smallsig), DOC / "stability.png")
     sweeps = read_sweeps(compression)
-    compression_plot(sweeps, source, run_name(compression), DOC / "compression.png")
-    ampm_plot(sweeps, source, run_name(compression), DOC / "am_pm.png")
-    det_plot(det_runs, source, run_name(det_runs), DOC / "det.png")
+    compression_plot(sweeps, sources["compression"], run_name(compression), DOC / "compression.png")
+    ampm_plot(sweeps, sources["compression"], run_name(compression), DOC / "am_pm.png")
+    det_plot(det_runs, sources["det"], run_name(det_runs), DOC / "det.png")
 
 
 if __name__ == "__main__":

@@ -73,7 +73,7 @@ def main(run):
     print(f"reading {run}", flush=True)
 
     # read DET through the curve at each corner and sample
-    det_runs, skipped = runs.find_runs(run, "det", "post.log")
+    det_runs, skipped = runs.find_runs(run, "det", runs.FIGURE_LOGS)
     for line in skipped:
         print(line, flush=True)
     under, over_compression, typical = {}, {}, None
@@ -81,7 +81,7 @@ def main(run):
     print("|---|---|---|---|---|---|")
     for each in det_runs:
         gain_read, gain_true, level, compression_read, compression_true = tester_reading(
-            curve, *det_levels(each.folder / "post.log"))
+            curve, *det_levels(runs.figure_log(each.folder)))
         under[each.name] = gain_true - gain_read
         if each.typical:
             typical = each.name

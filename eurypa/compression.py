@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from eurypa.errors import MeasurementError
 
 REFERENCE_LEVEL = 0
+BRACKET_LEVELS = 2
 
 
 class NoCompressionError(MeasurementError):
@@ -72,6 +73,20 @@ def compression_point(input_dbm, gain_db):
     gain = PchipInterpolator(input_dbm, gain_db)
     ip1db = brentq(lambda power: gain(power) - target, input_dbm[level - 1], input_dbm[level], xtol=1e-12)
     return float(ip1db), float(ip1db + target)
+
+
+def check_bracket(input_dbm, ip1db_dbm, sweep_name="the sweep"):
+    """Fail unless at least two levels besides the reference lie on each side of IP1dB.
+
+    With fewer, IP1dB comes from the sweep's end pieces, where the levels no longer bracket it.
+    """
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    others = np.delete(input_dbm, REFERENCE_LEVEL)
+    below, above = int(np.sum(others < ip1db_dbm)), int(np.sum(others > ip1db_dbm))
+    if below < BRACKET_LEVELS or above < BRACKET_LEVELS:
+        raise MeasurementError(f"{sweep_name}: IP1dB of {ip1db_dbm:.2f} dBm has {below} levels below it and {above} above it "
+                               f"among {others[0]:.2f} to {others[-1]:.2f} dBm, and needs {BRACKET_LEVELS} on each side; "
+                               "place this corner's levels around it in bench/levels.py")
 
 
 def am_pm(input_dbm, phase_deg, ip1db_dbm):

@@ -13,6 +13,9 @@ CONDITIONS = re.compile(r"\*\s*run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C\b")
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
 SAMPLE = re.compile(r"_sample_\d+$")
 EXTRACTED = re.compile(r"^\*\s*eurypa_\w+, extracted by ", re.MULTILINE)
+# a deck's figures: post.log after a plain deck, command.log after a command bench
+FIGURE_LOGS = ("post.log", "command.log")
+SCHEMATIC_CELLS = "schematic_cells.sp"
 
 
 @dataclass(frozen=True)
@@ -109,9 +112,20 @@ def is_sample(name):
     return bool(SAMPLE.search(name))
 
 
-def source_of(cells):
-    """'extracted core' if the cells file of a run holds extracted eurypa cells, else 'schematic core'."""
-    return "extracted core" if EXTRACTED.search(Path(cells).read_text()) else "schematic core"
+def figure_log(folder):
+    """The log of a run folder that holds its figures."""
+    for name in FIGURE_LOGS:
+        if (Path(folder) / name).is_file():
+            return Path(folder) / name
+    raise MeasurementError(f"{folder} holds neither {' nor '.join(FIGURE_LOGS)}")
+
+
+def source_of(folder):
+    """The view that a run simulated: the schematic cells that a command bench wrote, or else its cells file's."""
+    folder = Path(folder)
+    if (folder / SCHEMATIC_CELLS).is_file():
+        return "schematic core"
+    return "extracted core" if EXTRACTED.search((folder / "cells.spice").read_text()) else "schematic core"
 
 
 def sort_key(run):
@@ -120,16 +134,18 @@ def sort_key(run):
 
 
 def find_runs(folder, bench, needed):
-    """The runs of a bench that hold the file needed, and a line for each mismatch sample passed over.
+    """The runs of a bench that hold the file needed (or one of several), and a line for each mismatch sample passed over.
 
     A corner folder without the file is an error, because a plot or table without it would look complete.
     """
     spec = Path(folder) / "spec" / bench
     if not spec.is_dir():
         raise MeasurementError(f"{spec} does not exist, so the run folder holds no {bench} bench")
+    choices = (needed,) if isinstance(needed, str) else tuple(needed)
+    needed = " or ".join(choices)
     runs, skipped = [], []
     for each in sorted(path for path in spec.iterdir() if path.is_dir()):
-        if not (each / needed).is_file():
+        if not any((each / name).is_file() for name in choices):
             if is_sample(each.name):
                 skipped.append(f"skipped {bench}/{each.name}: a mismatch sample without {needed}")
                 continue

@@ -114,3 +114,33 @@ def test_am_pm_includes_the_interpolated_phase_at_ip1db():
 def test_levels_must_rise():
     with pytest.raises(MeasurementError, match="must rise"):
         compression.compression_point(LEVELS_DBM[::-1], np.linspace(12, 8, 10))
+
+
+@pytest.mark.parametrize("ip1db, below, above", [(-5.5, 6, 3), (-9.5, 2, 7), (-4.5, 7, 2)])
+def test_bracket_holds_with_two_levels_each_side(ip1db, below, above):
+    # a sweep whose gain falls 1 dB at the chosen point
+    gain = 12.0 - np.clip(LEVELS_DBM - ip1db + 1, 0, None)
+    found, _ = compression.compression_point(LEVELS_DBM, gain)
+    assert found == pytest.approx(ip1db, abs=0.1)
+    compression.check_bracket(LEVELS_DBM, found, "synthetic sweep")
+    print(f"IP1dB {found:.2f} dBm with {below} levels below and {above} above passes")
+
+
+@pytest.mark.parametrize("ip1db, text", [(-3.5, "8 levels below it and 1 above"), (-10.5, "1 levels below it and 8 above"),
+                                         (-2.0, "9 levels below it and 0 above")])
+def test_bracket_fails_with_fewer_than_two_levels_on_a_side(ip1db, text):
+    # the reference level at -20 dBm does not count as a level below
+    with pytest.raises(MeasurementError, match=text) as error:
+        compression.check_bracket(LEVELS_DBM, ip1db, "pump on pass")
+    print(error.value)
+    assert "pump on pass" in str(error.value)
+    assert "bench/levels.py" in str(error.value)
+
+
+def test_bracket_of_a_synthetic_sweep_past_its_levels():
+    # a pump that lifts IP1dB to -3.4 dBm leaves one level above it
+    gain = 12.0 - np.clip(LEVELS_DBM + 4.4, 0, None)
+    ip1db, _ = compression.compression_point(LEVELS_DBM, gain)
+    assert ip1db == pytest.approx(-3.4, abs=0.1)
+    with pytest.raises(MeasurementError, match="1 above"):
+        compression.check_bracket(LEVELS_DBM, ip1db)

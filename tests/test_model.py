@@ -1,14 +1,9 @@
 """Envelope model tests"""
 
-import os
-import stat
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from bench import model as model_bench
-from eurypa import rawfile, wiring
+from eurypa import wiring
 from eurypa.errors import MeasurementError
 from model import envelope
 
@@ -113,33 +108,6 @@ def test_bad_sweep_is_refused(change, message):
         envelope.fit(*change(*sweep_of(rapp_saleh(1))))
 
 
-def fake_ngspice(folder, script):
-    """An ngspice on PATH that runs a shell script in place of a simulation."""
-    program = folder / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IXUSR)
-    return f"{program.parent}{os.pathsep}{os.environ['PATH']}"
-
-
-def test_missing_sweep_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'no analysis run'\n"))
-    with pytest.raises(model_bench.SimulationError, match="wrote no sweep for pump off"):
-        model_bench.simulate(tmp_path / "schematic", "* deck\n", ("off",))
-
-
-def test_garbled_sweep_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "printf 'Title: eurypa\\nNo. Variables: x\\n' > on.raw\n"))
-    with pytest.raises(rawfile.RawFileError):
-        model_bench.simulate(tmp_path / "extracted", "* deck\n", ("on",))
-
-
-def test_failed_simulation_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'\ntouch on.raw\n"))
-    with pytest.raises(model_bench.SimulationError, match="Timestep too small"):
-        model_bench.simulate(tmp_path / "extracted", "* deck\n", ("on",))
-
-
 # Model file and wiring
 
 def test_model_file_round_trip(tmp_path):
@@ -179,14 +147,3 @@ def test_wiring_is_lumped_at_ports():
     annotated = wiring.annotate(SCHEMATIC, lumped)
     assert annotated.splitlines()[-2] == "cwire2 b vss 1e-15"
     assert annotated.splitlines()[-1] == ".ends cell"
-
-
-def test_run_deck_sets_the_corner_after_the_fixture(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss\n.lib models.lib hbt_wcs\n.temp 85\n.param vdd=2.375\n.param vddl=1.14\n")
-    deck = model_bench.run_deck("extracted", header, tmp_path / "cells.spice", ("on", "off")).splitlines()
-    assert deck[0] == "eurypa model sweeps, extracted core"
-    fixture = deck.index(f".include {model_bench.ROOT / 'bench' / 'model.sp'}")
-    assert deck.index(".param vdd=2.375") > fixture and deck.index(".param vddl=1.14") > fixture
-    assert [line for line in deck if line.startswith("write")] == ["write on.raw", "write off.raw"]
-    assert deck.index("alterparam pump_en=0") > deck.index("write on.raw")

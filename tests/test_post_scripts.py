@@ -156,7 +156,7 @@ def test_level_of_a_time():
 
 
 def test_compression_figures(run_folder, capsys):
-    compression_post.main()
+    compression_post.measure()
     output = capsys.readouterr().out
     print(output)
     found = printed(output)
@@ -172,7 +172,7 @@ def test_compression_figures(run_folder, capsys):
 def test_compression_without_compression(run_folder, capsys):
     settings = dict(PASSES["on"], gain=np.full(10, 12.0))
     rawfile.write(run_folder / "on.raw", [rawfile.Plot("Transient Analysis", transient(settings, 7))])
-    compression_post.main()
+    compression_post.measure()
     output = capsys.readouterr().out
     found = printed(output)
 
@@ -190,7 +190,7 @@ def test_compression_without_compression(run_folder, capsys):
 
 def test_missing_raw_file_exits_non_zero(run_folder):
     (run_folder / "test.raw").unlink()
-    done = subprocess.run([sys.executable, "-m", "bench.compression"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "bench.compression", "measure"], cwd=ROOT, capture_output=True, text=True)
     print(done.stderr)
     assert done.returncode == 1
     assert done.stdout == ""
@@ -214,7 +214,7 @@ def test_damaged_input_exits_non_zero(run_folder, monkeypatch, capsys, damage):
     else:
         monkeypatch.delenv("SIGNOFF_VDDL")
     with pytest.raises(SystemExit) as exit_status:
-        figures.run(compression_post.main)
+        figures.run(compression_post.measure)
     assert exit_status.value.code == 1
     captured = capsys.readouterr()
     print(captured.err)
@@ -301,7 +301,7 @@ def test_compression_on_ngspice_output(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    compression_post.main()
+    compression_post.measure()
     output = capsys.readouterr().out
     print(output)
     found = printed(output)
@@ -396,7 +396,7 @@ def test_smallsig_missing_file_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 def test_overdrive_pass_sets_the_overdrive_figure(run_folder, capsys):
     rawfile.write(run_folder / "over.raw", [rawfile.Plot("Transient Analysis", overdrive_pass(2.2))])
-    compression_post.main()
+    compression_post.measure()
     output = capsys.readouterr().out
     found = printed(output)
     assert found["vce_overdrive_v"] == pytest.approx(2.2, abs=2e-3)
@@ -406,7 +406,7 @@ def test_overdrive_pass_sets_the_overdrive_figure(run_folder, capsys):
 
 def test_missing_overdrive_pass_exits_non_zero(run_folder):
     (run_folder / "over.raw").unlink()
-    done = subprocess.run([sys.executable, "-m", "bench.compression"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "bench.compression", "measure"], cwd=ROOT, capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(run_folder), "SIGNOFF_VDD": "2.5", "SIGNOFF_VDDL": "1.2", "PATH": ""})
     assert done.returncode == 1
     assert "over.raw" in done.stderr

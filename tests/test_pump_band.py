@@ -41,7 +41,7 @@ def test_pump_cut_and_amplitudes(tmp_path, monkeypatch, capsys):
     rawfile.write(tmp_path / "pump_on.raw", [rawfile.Plot("Transient Analysis", on)])
     rawfile.write(tmp_path / "pump_off.raw", [rawfile.Plot("Transient Analysis", off)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    pump_post.main()
+    pump_post.measure()
     found = figures_of(capsys.readouterr().out)
 
     # the least cut over the levels around IP1dB is the one level cut by 4 only
@@ -57,7 +57,7 @@ def test_band_edges_use_their_own_frequency(tmp_path, monkeypatch, capsys):
             vectors = stepped_pass(gigahertz * 1e9, 12 - (LEVELS_DBM + 20) / slope, np.zeros(10), np.zeros(10))
             rawfile.write(tmp_path / f"band{gigahertz}_{name}.raw", [rawfile.Plot("Transient Analysis", vectors)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    band_post.main()
+    band_post.measure()
     found = figures_of(capsys.readouterr().out)
     assert found["ip1db_delta_57_db"] == pytest.approx(3.0, abs=0.01)
     assert found["ip1db_delta_64_db"] == pytest.approx(-3.0, abs=0.01)

@@ -75,11 +75,27 @@ def test_a_missing_bench_raises(tmp_path):
 
 
 def test_source_of_the_cells(tmp_path):
-    extracted, schematic = tmp_path / "extracted.spice", tmp_path / "schematic.spice"
-    extracted.write_text("* The cells of bench det\n* eurypa_bias, extracted by Magic\n.subckt eurypa_bias IREF\n")
-    schematic.write_text("* The cells of bench det\n.subckt eurypa_bias IREF\n")
+    extracted, schematic, lumped = (tmp_path / name for name in ("extracted", "schematic", "lumped"))
+    for folder in (extracted, schematic, lumped):
+        folder.mkdir()
+    (extracted / "cells.spice").write_text("* The cells of bench det\n* eurypa_bias, extracted by Magic\n.subckt eurypa_bias IREF\n")
+    (schematic / "cells.spice").write_text("* The cells of bench det\n.subckt eurypa_bias IREF\n")
+    # a command bench that simulated schematic cells beside the extracted netlist it was handed
+    (lumped / "cells.spice").write_text((extracted / "cells.spice").read_text())
+    (lumped / "schematic_cells.sp").write_text("* schematic cells with wiring lumped from cells.spice\n")
     assert runs.source_of(extracted) == "extracted core"
     assert runs.source_of(schematic) == "schematic core"
+    assert runs.source_of(lumped) == "schematic core"
+
+
+def test_figure_log_of_a_plain_deck_or_a_command(tmp_path):
+    spec = tmp_path / "spec" / "det"
+    plain, command = make_run(spec, "tt"), make_run(spec, "ss_hot", files=("command.log",))
+    assert runs.figure_log(plain).name == "post.log" and runs.figure_log(command).name == "command.log"
+    found, _ = runs.find_runs(tmp_path, "det", runs.FIGURE_LOGS)
+    assert [run.name for run in found] == ["tt", "ss_hot"]
+    with pytest.raises(MeasurementError, match="neither post.log nor command.log"):
+        runs.figure_log(make_run(spec, "ff_cold", files=()))
 
 
 def test_a_sample_at_typical_conditions_is_not_the_typical_run(tmp_path):

@@ -61,8 +61,9 @@ A lossless network can deliver to P at most the available power of a source. For
 | at the pump-on IP1dB (-10.2 dBm) | available power | largest pump on P |
 |---|---|---|
 | from E | 9 uW | 47 mV |
-| from the collectors' common mode | 13 uW | 56 mV |
-| from both, if they could be added | 22 uW | 73 mV |
+| from the collectors' common mode as designed, 1.13 mA into 17.1 ohm | 2.7 uW | 26 mV |
+| from the collectors' common mode with E shorted at 2f0, 2.43 mA into 17.1 ohm | 13 uW | 56 mV |
+| from E and the collectors with E shorted, if both could be had at once | 22 uW | 73 mV |
 | needed by the ideal-pump bound | 357 uW | 300 mV |
 
 So the self-pumped network is short of the bound by a factor of about 16 in power and 4 in voltage, whatever network joins the sources to P. The shortfall is not the tank or the transformer. The pair compresses at its load line while its bases swing only a few Vt, so its 2f0 current is small and comes from a low impedance. At -5.5 dBm, 4.5 dB past IP1dB, E gives 75 mV open circuit and the bound from both sources reaches about 165 mV, still short.
