@@ -117,14 +117,18 @@ xqcd XA VCAS XD VSS npn13G2 Nx=1
 xqcr XB VCAS XR VSS npn13G2 Nx=1
 
 * cascode bias
-* VCAS sits 1 V below VCC in both modes, so no HBT here sees more than 1.3 V, and XA keeps room
-* to fall 1.4 V below VCC at the top of the range. A pmos diode sets it: an HBT diode from VCC
-* sent the first Newton steps to a NaN temperature, and the operating point then failed at ss.
+* VCAS sits 0.84 to 1.0 V below VCC, least when fast and hot. With the detector off, its pair's
+* collectors follow VCAS only 0.3 V down, so the drop holds them under 1.5 V at ff, 85 C and
+* 2.625 V. With the detector on they sit a cascode Vbe lower, and at ss, -20 C and 2.375 V the
+* pair keeps 0.37 V of Vce at the top of the range, where its base current starts to rise only
+* below 0.1 V.
+* A pmos diode heads the chain: an HBT diode from VCC sent the first Newton steps to a NaN
+* temperature, and the operating point then failed at ss.
 * The chain runs whatever EN does, so its current is the detector's share of the idle current.
-* 20u/0.5u drops about 0.75 V at 6 uA, and xrcs 0.1 V more
+* 20u/0.5u drops about 0.7 V at 6 uA, and xrcs 0.24 V more
 xmcb VCB VCB VCC VCC sg13_hv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* drawn as two 18 um segments in series
-xrcs VCB VCAS VSS rppd w=0.5u l=36u
+* drawn as four 18 um segments in series
+xrcs VCB VCAS VSS rppd w=0.5u l=72u
 * 250 kohm sets the 6 uA; drawn as 16 segments of 30 um in series, whose heads add 0.9%
 xrcb VCAS VSS VSS rppd w=0.5u l=480u
 * 150 fF holds VCAS against the cascode base current at 120 GHz

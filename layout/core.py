@@ -692,16 +692,16 @@ def draw_detector():
 
     # turn the cascode bias chain so that its terminals face north
     cell.pcell("rppd", 31.3, -30.8, rotation=2, w="0.5u", l="30u", b="0", NumberOfSegments="16")
-    cell.pcell("rppd", 34.7, -30.8, rotation=2, w="0.5u", l="18u", b="0", NumberOfSegments="2")
+    cell.pcell("rppd", 38.7, -30.8, rotation=2, w="0.5u", l="18u", b="0", NumberOfSegments="4")
     via("Metal1", "Metal3", 1.05, -30.52)
     box("Metal3", west, -30.7, 1.2, -30.35)
     box("Metal1", 30.82, -30.67, 32.68, -30.37)
     via("Metal1", "Metal4", 32.45, -30.52)
     box("Metal4", 32.3, -30.67, 41.85, -30.37)
     box("Metal4", 39.9, -30.67, 40.2, -9.49)
-    via("Metal1", "Metal2", 34.45, -30.52)
-    box("Metal2", 34.3, -30.67, 34.6, -27.3)
-    box("Metal2", 34.3, -27.7, 55.68, -27.3)
+    via("Metal1", "Metal2", 38.45, -30.52)
+    box("Metal2", 38.3, -30.67, 38.6, -27.3)
+    box("Metal2", 38.3, -27.7, 55.68, -27.3)
     cell.pcell("cmim", 43.0, -41.0, w="10u", l="10u")
     top_plate(40.88, -32.8, 45.0, -29.7, "Metal4", 41.7, -30.52)
     box("Metal5", 42.4, -45.0, 53.6, -41.6)
@@ -720,19 +720,19 @@ def draw_detector():
     cell.pin("Metal3", "DET", 52.6, south, 53.2, south + 1.0)
 
     # switch IDET and DET to VSS from DET_OFF
-    for x, width, drain, net_x in ((36.0, 2.0, -51.0, 26.1), (46.0, 1.0, -50.5, 52.9)):
-        cell.pcell("nmosHV", x, -50.0 - width, w=f"{width}u", l="0.45u", ng="1")
-        gate_contacts(x, -49.8, (0.34,), 0.45)
+    for x, width, drain, net_x in ((36.0, 2.0, -53.0, 26.1), (46.0, 1.0, -52.5, 52.9)):
+        cell.pcell("nmosHV", x, -52.0 - width, w=f"{width}u", l="0.45u", ng="1")
+        gate_contacts(x, -51.8, (0.34,), 0.45)
         via("Metal1", "Metal2", x + 0.98, drain)
         box("Metal2", min(x + 0.85, net_x - 0.15), drain - 0.15, max(x + 1.13, net_x + 0.15), drain + 0.15)
         via("Metal2", "Metal3", net_x, drain)
-        cell.pcell("ptap1", x - 0.35, -54.0 + (2.0 - width), w="1u", l="1u")
-        box("Metal1", x + 0.07, -53.2 + (2.0 - width), x + 0.23, -50.0 - width)
-        via("Metal1", "Metal2", x + 0.15, -53.5 + (2.0 - width))
-        box("Metal2", x, -64.5, x + 0.3, -53.4 + (2.0 - width))
-    box("Metal1", 36.3, -49.77, 46.85, -49.51)
-    via("Metal1", "Metal3", 40.0, -49.64)
-    box("Metal3", 39.85, south, 40.15, -49.5)
+        cell.pcell("ptap1", x - 0.35, -56.0 + (2.0 - width), w="1u", l="1u")
+        box("Metal1", x + 0.07, -55.2 + (2.0 - width), x + 0.23, -52.0 - width)
+        via("Metal1", "Metal2", x + 0.15, -55.5 + (2.0 - width))
+        box("Metal2", x, -64.5, x + 0.3, -55.4 + (2.0 - width))
+    box("Metal1", 36.3, -51.77, 46.85, -51.51)
+    via("Metal1", "Metal3", 40.0, -51.64)
+    box("Metal3", 39.85, south, 40.15, -51.5)
     cell.pin("Metal3", "DET_OFF", 39.7, south, 40.3, south + 1.0)
     return cell
 

@@ -36,7 +36,9 @@ xcbyp vcas casd cap_cmim w=26u l=26u
 xrdamp casd 0 0 rppd w=10u l=0.5u
 
 * sample 500 ns after enable, the IP's budget for a mode change
-.options method=gear maxord=2
+* rshunt puts 100 Tohm from every node to ground, which keeps the operating point of the
+* disabled cell from failing at ff and 85 C and moves no current here by more than 1 nA.
+.options method=gear maxord=2 rshunt=1e14
 .control
 save i(vsense) i(vdetsense) v(vcc) v(vcas)
 tran 0.5n 600n 0 2n
