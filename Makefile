@@ -11,7 +11,7 @@ JOBS ?= 2
 CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
 PUMP_VOLTS ?= 0.3
 PUMP_PHASES ?= 0,45,90,135,180,225,270,315
-BENCHES := compression smallsig det det_hold bias startup pump modes idle band
+BENCHES := compression smallsig det det_hold det_drawn bias startup pump modes idle band
 LAYOUT := build/layout/eurypa_core.gds
 
 .PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
@@ -65,7 +65,7 @@ $(BENCHES): venv $(LAYOUT)
 	signoff sim signoff/eurypa.toml $@ --corner $(CORNER) --samples 0 --out build/sim-$@
 
 # DET fixed curve, made once from a typical schematic run and committed
-det-curve: venv
+det-curve: venv $(LAYOUT)
 	python3 -m bench.det_curve
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI

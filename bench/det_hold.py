@@ -1,33 +1,59 @@
-"""DET hold and pump-toggle bench figures"""
+"""DET hold and pump-toggle bench"""
+
+import argparse
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bench.det import LEVEL_TIME, LEVELS_DBM, PRE_LEVEL_DBM, read_run, readings_of
-from eurypa import figures
+from bench import det as det_bench
+from bench import levels, runner
+from bench.det import LEVEL_TIME, PRE_LEVEL_TIME, STEP_DB, read_run, readings_of
+from bench.runner import environment
+from eurypa import det, figures
 from eurypa.errors import MeasurementError
 
 RAW = "det_hold.raw"
 
-# drive timeline, which bench/det_hold.sp follows
+# drive timeline
+# DET still drifts after the pump toggle, so shorter pump holds would read it less settled and
+# show a smaller det_pump_error.
 LONG_HOLD = 10
-PUMP_LEVEL_DBM = -7.0
 PUMP_SETTLE = 1.0e-9
 PUMP_HOLD = 1.5e-9
+PUMP_EDGE = 0.1e-9
 PUMP_STATES = ("pump on before", "pump off", "pump on")
 
 
-def timeline():
-    """Every reading in the order of the run: name, available power and end of its analysed window."""
-    lowest, highest = float(LEVELS_DBM[0]), float(LEVELS_DBM[-1])
-    segments = [("pre-level", PRE_LEVEL_DBM, LEVEL_TIME),
+def pump_level_dbm(corner):
+    """The whole dBm nearest the corner's pump-off IP1dB at 60 GHz, where PUMP_EN is toggled."""
+    table = levels.IP1DB_OFF_DBM[60]
+    if corner not in table:
+        raise MeasurementError(f"no pump toggle level is placed for the corner {corner}; "
+                               "add its pump-off IP1dB to IP1DB_OFF_DBM in bench/levels.py")
+    return float(np.round(table[corner]))
+
+
+def timeline(powers, pump_dbm):
+    """Both ends of the det levels held ten levels each, then the pump toggle, in the order of the run."""
+    lowest, highest = float(powers[0]), float(powers[-1])
+    segments = [("pre-level", lowest - STEP_DB, PRE_LEVEL_TIME),
                 ("lowest level", lowest, LEVEL_TIME),
                 ("lowest level held", lowest, (LONG_HOLD - 1) * LEVEL_TIME),
-                ("below the highest level", highest - 1, LEVEL_TIME),
+                ("below the highest level", highest - STEP_DB, LEVEL_TIME),
                 ("highest level", highest, LEVEL_TIME),
                 ("highest level held", highest, (LONG_HOLD - 1) * LEVEL_TIME)]
-    segments += [(state, PUMP_LEVEL_DBM, hold) for state, hold in zip(PUMP_STATES, (PUMP_SETTLE, PUMP_HOLD, PUMP_HOLD))]
+    segments += [(state, pump_dbm, hold) for state, hold in zip(PUMP_STATES, (PUMP_SETTLE, PUMP_HOLD, PUMP_HOLD))]
     return readings_of(segments)
+
+
+def pump_source(readings):
+    """PUMP_EN low from the end of the first pump state to the end of the second, with 100 ps edges."""
+    stops = {reading.name: reading.stop for reading in readings}
+    falls, rises = stops[PUMP_STATES[0]], stops[PUMP_STATES[1]]
+    times = [falls, falls + PUMP_EDGE, rises, rises + PUMP_EDGE]
+    return (f"vpump pump_drive 0 pwl(0 {{vddl}} {times[0] * 1e9:.4f}n {{vddl}} {times[1] * 1e9:.4f}n 0 "
+            f"{times[2] * 1e9:.4f}n 0 {times[3] * 1e9:.4f}n {{vddl}})")
 
 
 def reported_change_db(curve, det_from, det_to):
@@ -51,9 +77,28 @@ def slope_db(curve, det_v):
     return float(slope(np.clip(np.log(det_v), log_det[0], log_det[-1])))
 
 
-def main():
+def corner_timeline(corner, vdd, temp=det_bench.TABLE_TEMP):
+    """The timeline of a corner and supply, at the ends of its det levels."""
+    return timeline(det_bench.levels_dbm(corner, vdd, temp), pump_level_dbm(corner))
+
+
+def simulate():
+    corner = runner.Corner.from_environment()
+    readings = corner_timeline(corner.name, corner.vdd, corner.temp)
+    runner.progress("det_hold", f"corner {corner.name}, VCC {corner.vdd:g} V, schematic cells, levels {readings[1].drive_dbm:g} "
+                                f"and {readings[4].drive_dbm:g} dBm held, PUMP_EN toggled at {readings[-1].drive_dbm:g} dBm")
+
+    # run the holds and the toggle, saving only the ports and DET
+    cells, options = det_bench.cells_of("det_hold", corner)
+    det_bench.run("det_hold", corner, cells, "det_hold.sp", readings, RAW, [pump_source(readings), *options])
+
+
+def measure():
     # read the run and the fixed curve
-    curve, readings = read_run(RAW, timeline())
+    folder, corner = Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_CORNER")
+    vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+    curve = det.read_curve(det_bench.CURVE)
+    readings = read_run(folder / RAW, corner_timeline(corner, vdd, temp))
 
     # compare one level with ten at each end
     settle = []
@@ -67,7 +112,7 @@ def main():
 
     # compare the pump states
     before, off, on = (readings[state] for state in PUMP_STATES)
-    figures.note(f"at {PUMP_LEVEL_DBM:g} dBm in, pump on {on.output_dbm:.3f} dBm and DET {on.det_v * 1e3:.2f} mV, "
+    figures.note(f"at {on.drive_dbm:g} dBm in, pump on {on.output_dbm:.3f} dBm and DET {on.det_v * 1e3:.2f} mV, "
                  f"pump off {off.output_dbm:.3f} dBm and DET {off.det_v * 1e3:.2f} mV, "
                  f"before the toggle {before.output_dbm:.3f} dBm and DET {before.det_v * 1e3:.2f} mV")
     pump_db = on.output_dbm - off.output_dbm
@@ -75,6 +120,15 @@ def main():
     figures.note(f"switching the pump on changes the output by {pump_db:+.3f} dB and DET reports {reported_db:+.3f} dB")
     figures.show("det_pump_db", pump_db)
     figures.show("det_pump_error_db", abs(reported_db - pump_db))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("step", nargs="?", choices=["measure"], help="read the run in SIGNOFF_DIR without simulating it again")
+    if parser.parse_args().step != "measure":
+        simulate()
+    measure()
+    det_bench.report_cpu("det_hold")
 
 
 if __name__ == "__main__":

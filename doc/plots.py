@@ -192,8 +192,8 @@ def det_plot(det_runs, source, name, path):
         seen[run.conditions] = run.name
 
         print(f"reading det/{run.name}", flush=True)
-        plot = rawfile.read_plot(run.folder / det_bench.RAW, "time")
-        readings = [det_bench.measure(plot, reading) for reading in det_bench.timeline() if reading.name.startswith("level")]
+        powers = det_bench.levels_dbm(run.corner, run.conditions.vdd, run.conditions.temperature)
+        readings = det_bench.staircase(run.folder / det_bench.RAW, powers)
         output_dbm = np.array([reading.output_dbm for reading in readings])
         det_v = np.array([reading.det_v for reading in readings])
         style = dict(color=PROCESS_COLORS.get(run.conditions.process, "tab:purple"),

@@ -86,7 +86,7 @@ def main(run):
         if each.typical:
             typical = each.name
         if level is None:
-            print(f"| {each.name} | {gain_read:.2f} dB | {gain_true:.2f} dB | none up to -8 dBm | | |")
+            print(f"| {each.name} | {gain_read:.2f} dB | {gain_true:.2f} dB | none up to the run's highest level | | |")
             continue
         over_compression[each.name] = compression_read - compression_true
         print(f"| {each.name} | {gain_read:.2f} dB | {gain_true:.2f} dB | {level:g} dBm | {compression_read:.2f} dB | "
@@ -105,7 +105,7 @@ def main(run):
 
     # derive the limits, adding the samples' spread about the typical run to the corners' worst
     if typical not in over_compression:
-        raise MeasurementError(f"the typical det run of {run} does not read +2 dBm of output by -8 dBm of input")
+        raise MeasurementError(f"the typical det run of {run} does not read +2 dBm of output by its highest level")
     gain_guard = guard(under, typical, run)
     compression_guard = guard(over_compression, typical, run)
     print(f"\ngain limit: {SPEC_GAIN_DB + gain_guard:.2f} dB at {GAIN_LEVEL_DBM:g} dBm "

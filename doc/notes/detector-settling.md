@@ -32,3 +32,8 @@ The larger part is a slow drift at the highest level, where the amplifier itself
 On the extracted core the levels had to reach -8 dBm of drive, for +2 dBm of output at the slow corners, and the reading after one 0.6 ns level at the highest level was 0.103 to 0.105 dB from the reading after ten at ss with 25 C, against the 0.1 dB of det_settle (det_hold bench, extracted core, 1 ps step). DET rose 1.2% above its final value at the end of the first level and decayed with a time constant of about 0.45 ns, while the output power held within 0.003 dB. The detector alone, driven from 36 ohm with an ideal IDET, settled to 0.024 to 0.027 dB after 0.6 ns (extracted) against 0.020 to 0.024 dB (schematic). A run of the whole IP that saved every node showed the replica's mirror node XB rising by 7 mV over the same 2 ns while the detector's cascode warmed by 0.1 K, so the slow part lies in the replica's bias and the devices' heating in the IP, not in the detector's own RF path.
 
 Each level is now held 0.8 ns, in the det bench and in det_hold alike, which brought det_settle to 0.019 dB at ff and 0.052 dB at ss (25 C, both supplies). It costs a third more of det's CPU time.
+
+## The schematic with lumped wiring
+
+The DET rows now run on the schematic cells with each drawn cell's wiring lumped at its ports. That view settles no faster than the extracted core: levels of 0.5 ns left det_settle at 0.100 dB at tt and 0.145 dB at ss_hot (2.375 V, 25 C), so the levels stay at 0.8 ns. The note DET benches, section Timing, gives the runs.
+
