@@ -15,6 +15,20 @@ FREQUENCY = 60e9
 PASSES = ("on", "off", "test")
 OVERDRIVE_WINDOW = (0.3e-9, 0.5e-9)
 SETTINGS = {"on": ("pump_en=1", "test=0"), "off": ("pump_en=0", "test=0"), "test": ("pump_en=1", "test=1")}
+# The stress rows judge every pass at the specification's highest supply, so the TEST-high and
+# overdrive passes, which no other row reads, run only there.
+HIGHEST_VDD = 2.625
+STRESS_ONLY = ("test", "over")
+
+
+def stress_supply(vdd):
+    return vdd >= HIGHEST_VDD - 1e-6
+
+
+def passes_at(vdd):
+    """The passes that a run at a supply simulates."""
+    every = (*PASSES, "over")
+    return every if stress_supply(vdd) else tuple(name for name in every if name not in STRESS_ONLY)
 
 
 @dataclass
@@ -100,14 +114,16 @@ def stress_nodes(deck):
     return sorted({node for device in devices for node in device.nodes.values() if node != "0"})
 
 
-def passes():
-    """The control lines of the four passes, each with its pin settings."""
+def passes(names):
+    """The control lines of the chosen passes, each with its pin settings."""
     lines = []
-    for name in PASSES:
+    for name in (name for name in PASSES if name in names):
         lines += [f"alterparam {setting}" for setting in SETTINGS[name]]
         lines += ["reset", "tran 1p 4.1n 0 1p", f"write {name}.raw"]
-    lines += [f"alterparam {setting}" for setting in SETTINGS["on"]]
-    return lines + ["alterparam overdrive=1", "reset", "tran 1p 0.5n 0 1p", "write over.raw"]
+    if "over" in names:
+        lines += [f"alterparam {setting}" for setting in SETTINGS["on"]]
+        lines += ["alterparam overdrive=1", "reset", "tran 1p 0.5n 0 1p", "write over.raw"]
+    return lines
 
 
 def simulate():
@@ -122,8 +138,9 @@ def simulate():
     probe.write_text(runner.deck(corner, corner.netlist, "compression.sp", [drive]))
     nodes = ["srcp", "srcn", "outp", "outn", *stress_nodes(probe)]
     saves = [".save " + " ".join(f"v({node})" for node in nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
-    text = runner.deck(corner, corner.netlist, "compression.sp", [drive, *saves, ".save i(vvcc) i(vvddl)"], passes())
-    runner.simulate("compression", corner.folder, text, [f"{name}.raw" for name in (*PASSES, "over")])
+    names = passes_at(corner.vdd)
+    text = runner.deck(corner, corner.netlist, "compression.sp", [drive, *saves, ".save i(vvcc) i(vvddl)"], passes(names))
+    runner.simulate("compression", corner.folder, text, [f"{name}.raw" for name in names])
 
 
 def main():
@@ -136,9 +153,10 @@ def measure():
     vcc, vddl = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDL"))
 
     # read every pass and the devices
-    sweeps = {name: sweep(folder, name) for name in PASSES}
-    on, off, test = (sweeps[name] for name in PASSES)
-    over = rawfile.read_plot(folder / "over.raw", "time")
+    names = passes_at(vcc)
+    sweeps = {name: sweep(folder, name) for name in PASSES if name in names}
+    on, off, test = (sweeps.get(name) for name in PASSES)
+    over = rawfile.read_plot(folder / "over.raw", "time") if "over" in names else None
     hbts = netlist.find_devices(folder / "run.sp", ["npn13g2"])
     lv_devices = netlist.find_devices(folder / "run.sp", netlist.LV_MODELS)
 
@@ -146,10 +164,6 @@ def measure():
     vce = worst((name, stress.largest_vce(each.plot, hbts, windows(each.levels_to_ip1db()))) for name, each in sweeps.items())
     vlv = worst((name, stress.largest_terminal_voltage(each.plot, lv_devices, windows(each.levels_to_ip1db())))
                 for name, each in sweeps.items())
-    overdrive = worst([(name, stress.largest_vce(each.plot, hbts, windows())) for name, each in sweeps.items()]
-                      + [("overdrive", stress.largest_vce(over, hbts, [OVERDRIVE_WINDOW]))])
-    source = over.voltage("srcp") - over.voltage("srcn")
-    over_dbm = compression.available_power_dbm(tone.phasor(over["time"], source, FREQUENCY, *OVERDRIVE_WINDOW))
     pdc = dc_power_mw(on, vcc, vddl)
 
     # print the pump-on figures
@@ -179,14 +193,23 @@ def measure():
     describe("vce_max_v", vce)
     figures.show("vlv_max_v", vlv[1].volts)
     describe("vlv_max_v", vlv)
+    figures.show("pin_max_dbm", on.input_dbm[-1])
+    if over is None:
+        figures.omit(["vce_overdrive_v", "ip1db_test_dbm", "pin_overdrive_dbm"],
+                     f"the TEST-high and overdrive passes run only at {HIGHEST_VDD:g} V, where the stress rows judge them")
+        return
+
+    # print the passes of the highest supply
+    overdrive = worst([(name, stress.largest_vce(each.plot, hbts, windows())) for name, each in sweeps.items()]
+                      + [("overdrive", stress.largest_vce(over, hbts, [OVERDRIVE_WINDOW]))])
     figures.show("vce_overdrive_v", overdrive[1].volts)
     describe("vce_overdrive_v", overdrive)
     if test.unreached:
         figures.omit(["ip1db_test_dbm"], test.unreached)
     else:
         figures.show("ip1db_test_dbm", test.ip1db_dbm)
-    figures.show("pin_max_dbm", on.input_dbm[-1])
-    figures.show("pin_overdrive_dbm", over_dbm)
+    source = over.voltage("srcp") - over.voltage("srcn")
+    figures.show("pin_overdrive_dbm", compression.available_power_dbm(tone.phasor(over["time"], source, FREQUENCY, *OVERDRIVE_WINDOW)))
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ PASSES = {
 EXPECTED = {
     "gain_db": 12.0, "ip1db_dbm": -5.5, "op1db_dbm": 5.5, "ampm_deg": 4.35,
     "ip1db_off_dbm": -8.5, "op1db_off_dbm": 2.5, "ip1db_delta_db": 3.0, "gain_off_db": 12.0,
-    "pdc_mw": 2.5 * 30 + 1.2 * 0.5, "vce_max_v": 1.45, "vlv_max_v": 1.25, "vce_overdrive_v": 2.0, "pin_max_dbm": -3.0,
+    "pdc_mw": 2.625 * 30 + 1.26 * 0.5, "vce_max_v": 1.45, "vlv_max_v": 1.25, "vce_overdrive_v": 2.0, "pin_max_dbm": -3.0,
     "pin_overdrive_dbm": 4.0,
 }
 
@@ -124,8 +124,8 @@ def run_folder(tmp_path, monkeypatch):
         rawfile.write(tmp_path / f"{name}.raw", [rawfile.Plot("Transient Analysis", transient(settings, seed))])
     rawfile.write(tmp_path / "over.raw", [rawfile.Plot("Transient Analysis", overdrive_pass(1.9))])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "2.625")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.26")
     return tmp_path
 
 
@@ -186,6 +186,31 @@ def test_compression_without_compression(run_folder, capsys):
     # every level of the pump-on pass now counts for stress
     assert found["vce_max_v"] == pytest.approx(2.0, abs=1e-9)
     assert found["vlv_max_v"] == pytest.approx(1.6, abs=1e-9)
+
+
+def test_nominal_supply_runs_without_the_stress_only_passes(run_folder, monkeypatch, capsys):
+    # below the highest supply the TEST-high and overdrive passes are not simulated, and say so
+    (run_folder / "test.raw").unlink()
+    (run_folder / "over.raw").unlink()
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    compression_post.measure()
+    output = capsys.readouterr().out
+    found = printed(output)
+    assert set(found) == set(EXPECTED) - {"vce_overdrive_v", "ip1db_test_dbm", "pin_overdrive_dbm"}
+    assert found["pdc_mw"] == pytest.approx(2.5 * 30 + 1.2 * 0.5, abs=2e-3)
+    # without the TEST-high pass the pump-on pass sets both stress figures
+    assert found["vce_max_v"] == pytest.approx(1.45, abs=1e-9)
+    assert found["vlv_max_v"] == pytest.approx(1.1, abs=1e-9)
+    assert re.search(r"(?m)^not printed: vce_overdrive_v, ip1db_test_dbm, pin_overdrive_dbm, because the TEST-high", output)
+    assert compression_post.passes_at(2.5) == ("on", "off")
+    assert compression_post.passes_at(2.625) == ("on", "off", "test", "over")
+
+
+def test_highest_supply_needs_every_pass(run_folder):
+    (run_folder / "over.raw").unlink()
+    with pytest.raises(SystemExit):
+        figures.run(compression_post.measure)
 
 
 def test_missing_raw_file_exits_non_zero(run_folder):
@@ -407,6 +432,6 @@ def test_overdrive_pass_sets_the_overdrive_figure(run_folder, capsys):
 def test_missing_overdrive_pass_exits_non_zero(run_folder):
     (run_folder / "over.raw").unlink()
     done = subprocess.run([sys.executable, "-m", "bench.compression", "measure"], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(run_folder), "SIGNOFF_VDD": "2.5", "SIGNOFF_VDDL": "1.2", "PATH": ""})
+                          env={"SIGNOFF_DIR": str(run_folder), "SIGNOFF_VDD": "2.625", "SIGNOFF_VDDL": "1.26", "PATH": ""})
     assert done.returncode == 1
     assert "over.raw" in done.stderr
