@@ -14,7 +14,7 @@ PUMP_PHASES ?= 0,45,90,135,180,225,270,315
 BENCHES := compression smallsig det det_hold det_drawn bias startup pump modes idle band
 LAYOUT := build/layout/eurypa_core.gds
 
-.PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
+.PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics cpu-time tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
 
 # typical-corner chain and its results table
 # A missed row is an entry of the table; a row that no run measured fails the target.
@@ -94,6 +94,10 @@ plots: venv
 
 characteristics: venv
 	python3 -m doc.characteristics $(RUN)
+
+# CPU time of each bench in a sign-off folder, for the CPU-time note
+cpu-time: venv
+	python3 -m doc.cpu_time $(RUN)
 
 # production test limits from a sign-off folder's det and compression runs
 tester-limits: venv

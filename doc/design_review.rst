@@ -218,3 +218,98 @@ The first whole circuit was reviewed as built: every subcircuit, the bench parts
      - lv_stress was met by 40 mV.
      - The device was the nor2b cell driving PUMP_OFF, rung below VSS by the pump through the switch's gate-drain capacitance. The switch gate is now fed through 5 kohm. The floor of the figure is VDDL itself (1.26 V), so only the ripple above it is the design's.
      - row lv_stress; design note on sg13_lv stress; the crossings runs
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was reviewed at its landing: the sign-off configurations, the pending list, CI, the top netlist and the pump's cells, the linearizer and crossings notes, the README and the datasheet were read, CI ran once on a clean clone, and one npn13G2 unit pair was simulated as a push-push doubler. A further review of the plan's second pump design added D3, D5 to D8 and D14. D1, D3 to D5, D7, D8 and D11 belong to the pump's second design and D15 to its model, and they stay open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Change
+     - Covered by
+   * - D1
+     - serious
+     - The linearizer moves IP1dB by -0.07 to -0.05 dB on the extracted core, because the pair's own 2f0 offers about 22 uW where the varactors need about 357 uW.
+     - Open: the pump's second design, a push-push doubler on the collectors with the switch where it turns the pump off at its source.
+     - rows ip1db_delta, ip1db_delta_57, ip1db_delta_64 and pump_cut (pending)
+   * - D2
+     - serious
+     - The CI job used 351 to 378 CPU-minutes, which on 2 cores would run past the 120 minutes that CI allows. det and det_hold were two thirds of it.
+     - DET is judged on the schematic cells with each drawn cell's extracted wiring lumped at its ports, at levels placed for each corner, and one extracted DET run at typical is a project row. The stepped benches save only the nodes their figures read, the start-up ramps' step follows the circuit, the mode steps are shorter, the TEST-high and overdrive passes run only at the highest supply, the flow runs once, and the output coil fault is caught by the small-signal bench.
+     - design note on CPU time; design note on the DET benches; row det_error_drawn
+   * - D3
+     - serious
+     - P presents about 74 ohm with its resonator, so 300 mV of pump needs about 4 mA of 2f0, which a bound driven from a voltage source cannot show.
+     - Open: the ideal-pump bound is to be rerun into P with its real resonator from an ideal 2f0 current source.
+     - ``make ideal-pump`` and the linearizer note (to come); pump bench (pump_p_mv)
+   * - D4
+     - serious
+     - A doubler on the bases sees only 62 mV a side at the pump-on IP1dB, so 4 mA of 2f0 would take about twenty unit pairs.
+     - Open: the doubler takes its drive from the collectors through cmim couplings.
+     - pump bench; rows pdc, op1db, gain_band
+   * - D5
+     - serious
+     - A doubler cascode on VCAS leaves its common-emitter units 1.6 to 2 V of Vce.
+     - Open: the doubler's cascode gets its own base voltage and a bleed.
+     - row vce_stress over every pass at 2.625 V; modes bench
+   * - D6
+     - serious
+     - The compression levels stopped at -3.5 dBm while ss_hot's IP1dB was -3.84 dBm, so a working pump could not be judged there.
+     - The compression, pump, band and model benches place nine levels 1 dB apart from about 3 dB below each corner's pump-off IP1dB to 5 dB above it (``bench/levels.py``), and the compression post fails with a message when fewer than two levels lie on either side of an IP1dB. On the old levels the check stops ss_hot's run, with one level above its IP1dB.
+     - compression, pump and band at every corner; tests of the level placement and of the bracket on synthetic sweeps
+   * - D7
+     - serious
+     - The doubler closes a common-mode loop whose gain rises five to thirty times under drive.
+     - Open: mu in common mode at the doubler's driven bias, and a common-mode kick during a pumped level.
+     - smallsig and pump benches (to come)
+   * - D8
+     - minor
+     - The 39 um link to the pump switch resonates near 155 GHz with its off capacitance.
+     - Open: a short link from P to the switch.
+     - rows lv_stress, pump_cut
+   * - D9
+     - minor
+     - Two 'tool:' rows on the pending list were no fault of the sign-off tool.
+     - Removed. What was learnt about folded resistors in LVS and about the VDDL parameter is kept in a design note.
+     - design note on folded resistors and the VDDL parameter
+   * - D10
+     - minor
+     - Two pending rows said that the architecture named the switch's port E and listed DET_EN.
+     - Removed, because the architecture now names P and has no DET_EN. The note on departures from the architecture dropped both rows.
+     - ``signoff/pending``
+   * - D11
+     - minor
+     - The band is centred low, with the least band gain at 64 GHz.
+     - Open: the collector and output networks are to be centred on 60.5 GHz with the doubler's couplings.
+     - rows gain_band, main_gain
+   * - D12
+     - minor
+     - The crossings missed vce_stress on an idle detector unit, the idle operating points at ff and 85 C, and the DET rise with slow devices and fast passives.
+     - The detector's cascode resistor doubled to 72 um, which drops 0.84 to 1.0 V below VCC and holds the idle detector under 1.49 V at ff, 85 C and 2.625 V. The idle and bias cell benches converge with 100 Tohm from every node to ground. The DET rise (0.111 V against 0.115 V) and the varactor swing at ff and 85 C (5.33 fF against 6 fF) stay on the pending list with their causes.
+     - ``make crossings`` and its note; rows crossing_det_rise and crossing_cap_swing (pending)
+   * - D13
+     - minor
+     - The routed control logic had no DRC but the router's count, and nothing tied the RTL to ``ip/ctrl.sp``.
+     - The flow bench runs the kit's KLayout DRC (main and extra rules, one thread) on the routed GDS, and the logic bench proves each output of ``ip/ctrl.sp`` equal to the RTL by SAT with the cells' functions from the kit's Liberty. Both read 0.
+     - rows flow_drc and logic_equivalence; tests of the DRC report and netlist readers
+   * - D14
+     - minor
+     - The linearizer note gave 13 uW for 1.13 mA into 17.1 ohm, which is 2.7 uW.
+     - The table gives both: 2.7 uW as designed, 13 uW with E shorted at 2f0.
+     - the linearizer note
+   * - D15
+     - minor
+     - Rapp's law has no gain expansion, so it would fit a working pump's sweep badly.
+     - Open: a law that can rise before its knee, with the pumped model.
+     - row model_op1db with the pump working
+   * - D16
+     - serious
+     - ``make main`` on a fresh clone read every row 'not measured' and exited 0, because the drawn cells were not built.
+     - ``make main`` and every bench target draw the core first, and ``make main`` fails when a row has no figure, while a measured miss stays an entry of the table. CI runs ``make main`` on its two shortest benches from its clean clone.
+     - ``.ci/run``; tests of the table reader in ``tests/test_unmeasured.py``

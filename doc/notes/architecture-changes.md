@@ -8,7 +8,7 @@ The design follows the block table, ports, modes and benches of the architecture
 | pair emitters | one common emitter node | each unit has its own rppd ballast (2.3 ohm a side) | current sharing between units, and a gentler compression law | output compression |
 | phase shifter | LC network from E to P | a 6 pH secondary coupled (k = 0.7) to the tank coil Lf | a capacitor on E and an inverted winding each made the common mode unstable | common-mode stability, linearizer attempts |
 | compression levels | -20 dBm, then nine levels 1 dB apart around IP1dB, up to +4 dBm | -20 dBm, then nine levels 1 dB apart from about 3 dB below each corner's pump-off IP1dB to 5 dB above it, in the compression, pump, band and model benches; a separate 0.4 ns pass at +4 dBm gives the overdrive figure | IP1dB spans -9.1 to -3.8 dBm over the corners on the extracted core, and nine 1 dB steps cannot reach both it and +4 dBm, nor bracket every corner's IP1dB at once | |
-| det bench | about twelve levels, 0.6 ns each, 7.5 ns | det: 17 levels of 0.6 ns from -25 to -9 dBm after a level at -26 dBm, 10.9 ns; det_hold: both ends held ten levels long and a PUMP_EN toggle at -7 dBm, 17.3 ns, run only at the corners | gain spans about 11 to 16 dB over the corners at 25 C, the second review asked for settled end levels and the toggle, and the 30 mismatch samples need only the staircase | detector settling, CPU time |
+| det bench | about twelve levels, 0.6 ns each, 7.5 ns | det: 12 or 13 levels of 0.8 ns placed for each corner and supply so that the output spans -8 to +2 dBm, after a 0.4 ns pre-level, 10.1 or 10.9 ns; det_hold: both ends held ten levels long and a PUMP_EN toggle near the corner's pump-off IP1dB, 21.3 ns, run only at the corners; both on the schematic cells with the drawn cells' wiring lumped, and det_drawn once on the extracted core at typical | gain spans about 11 to 16 dB over the corners at 25 C, the second review asked for settled end levels and the toggle, the 30 mismatch samples need only the staircase, and the extracted core made DET cost two thirds of CI | detector settling, DET benches, CPU time |
 | detector taps | about 15 fF a collector | about 40 fF a collector | 16 units a device make 78 fF of base; a smaller tap lets mismatch swamp DET at -8 dBm | detector tap load |
 | band bench | not planned | compression at 57 and 64 GHz in both pump states | the second review's band-edge case | |
 | cascode nodes | one node a side | one node for each common-emitter unit and the common-base unit above it | rails joining the sixteen units carried 59 fF a side on the drawn pair | extracted core |

@@ -1,43 +1,76 @@
 # CPU time of the benches
 
-The times below come from one whole `.ci/run` on a clean clone of this tree, on this machine (8 cores of an Intel Xeon at 2.0 GHz), with every bench simulating the extracted core. Each is the wall time of one ngspice run with its post script, from the moment signoff wrote its deck to its last file, with eight runs at a time, so a run's wall time is its CPU time. The typical column is the run at tt, 2.5 V (25 C and 2.5 V for det and det_hold).
+CI may run on machines with only 2 cores and allows 120 minutes, so the whole CI job is held to 150 CPU-minutes, the user and system time of `.ci/run` on a clean clone.
 
-| bench | runs in CI | typical run | median run | CPU-minutes |
+## The whole job
+
+`.ci/run` ran once on a clean clone of commit cdb7439 with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM). It passed.
+
+| measure | figure |
+|---|---|
+| user time | 8041.9 s |
+| system time | 82.0 s |
+| CPU time, user and system | 135.4 minutes |
+| wall time | 21 min 41 s |
+| cores | 8 |
+
+`.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
+
+## Each bench
+
+The table comes from the same run, by `make cpu-time RUN=...` (`doc/cpu_time.py`). A run's time is its wall time, from the command that signoff wrote at its start to the last file written in its folder. Each run is one ngspice thread and signoff runs eight at a time on the eight cores, so a run's wall time is its CPU time, with the contention of eight runs in it. The budget is the architecture's, section Benches.
+
+| bench | runs | median run | CPU-minutes | budget |
 |---|---|---|---|---|
-| det (17 levels of 0.8 ns, 14.5 ns) | 42 | 217 s | 230 s | 164.3 |
-| det_hold (both ends held ten levels, PUMP_EN toggle, 21.7 ns) | 12 | 367 s | 362 s | 71.9 |
-| compression (pump on, pump off, TEST high, +4 dBm overdrive) | 8 | 232 s | 277 s | 36.0 |
-| startup (three supply orders, then the reference step) | 4 | 384 s | 377 s | 25.2 |
-| band (57 and 64 GHz, both pump states) | 4 | 335 s | 353 s | 24.3 |
-| modes (steps while driven, wake, sleep) | 4 | 299 s | 310 s | 20.6 |
-| pump (pump on, pump off) | 4 | 142 s | 145 s | 9.9 |
-| bias (operating point, 30 mismatch samples) | 30 | | 4 s | 2.1 |
-| smallsig (AC and two four-port sweeps) | 4 | 12 s | 12 s | 0.9 |
-| idle (EN low) | 4 | 11 s | 10 s | 0.8 |
+| det | 42 | 51 s | 36.3 | 40 |
+| det_hold | 12 | 114 s | 22.3 | 15 |
+| compression | 8 | 177 s | 20.5 | 25 |
+| band | 4 | 214 s | 13.9 | 10 |
+| modes | 4 | 161 s | 10.5 | 8 |
+| model | 4 | 119 s | 7.8 | 15 with its fault |
+| startup | 4 | 112 s | 7.5 | 5 |
+| pump | 4 | 111 s | 7.1 | 5 |
+| det_drawn | 1 | 97 s | 1.6 | |
+| smallsig | 4 | 24 s | 1.3 | |
+| bias | 30 | 2 s | 1.2 | |
+| flow | 1 | 53 s | 0.9 | |
+| idle | 4 | 8 s | 0.6 | |
+| logic | 1 | 0 s | 0.0 | |
+| all benches of `signoff/eurypa.toml` | 123 | | 131.4 | |
 
-The runs add up to 356 CPU-minutes. The spec check of `signoff/eurypa.toml` took 2823 s of wall time, its planted fault 29 s, the five configurations of the drawn cells about a minute each with DRC, LVS, extraction, their rows and the layout fault, and the whole job with the pip install, pytest and the layout 50.4 minutes (344 CPU-minutes of user time), against the 30 minutes that CI aims at and the 120 at which a landing fails.
+The spec check of `signoff/eurypa.toml` took 1042 s of wall time and its three planted faults 59 s. The rest of the job (the pip install, pytest, the core's drawing, `make flow`, `make main` on the bias and idle benches, the extraction and LVS of the drawn cells, and the five configurations of the drawn cells with their own benches, DRC and the layout fault) took under 4 CPU-minutes by the difference, and each of the five configurations under 30 s of wall time.
 
-## Where it went
+The total meets the 150 CPU-minutes with 15 to spare. det_hold, band, modes, startup and pump miss their own budgets by 2 to 7 CPU-minutes each, and det, compression and the model with its fault are under theirs. One compression pass of the extracted core took 29 and 36 s of CPU alone at different hours, and 46 to 49 s eight at a time, so a repeat of the job can read some 10% more or less.
 
-On this machine the first circuit's CI took over 60 minutes, with det runs of 550 to 710 s on the schematic (the second review's run). The extracted core alone is about 2.6 times slower per step than the schematic with the default solver: the finger-by-finger MOS devices and the 1,300 coupling capacitors of the five cells fill the matrix, which that solver factors slowly (1.3 ns of the compression transient at tt, 64 s against 25 s). Eight runs at a time slow each by a further 1.5 times. Three changes more than paid for that:
+## What was done
+
+The last CI job of the extracted core took 351 to 378 CPU-minutes (on an Intel Xeon at 2.0 GHz, where det took 164 CPU-minutes and det_hold 72). On this machine the old det and det_hold took 116 to 140 s and 167 s a run at typical, some 85 and 33 CPU-minutes in CI.
 
 | change | effect |
 |---|---|
-| the KLU solver in every 60 GHz transient and the start-up deck | factoring about seven times faster, the whole run about two times |
-| a 1 ps step and a relative tolerance of 1e-3 in the 60 GHz transients, where 0.5 ps and 1e-4 left the step at about 0.45 ps | half the steps; 0.13 dB less gain and 5 degrees of absolute phase on a 1.3 ns check at tt, the same at every level |
-| det split into the staircase (det), for the 30 mismatch samples, and the holds and toggle (det_hold), at the corners only | the mismatch samples no longer run the 12.9 ns of holds and toggle |
+| det and det_hold simulate the schematic cells with each drawn cell's extracted wiring lumped at its ports, the view the specification names for DET | about half the CPU a simulated nanosecond: 4.9 s for det against 9.6 s for det_drawn in the same run |
+| det's levels are placed for each corner and supply, 12 or 13 rather than 17, with a 0.4 ns pre-level | det's run from 14.5 to 10.1 or 10.9 ns |
+| one det run on the extracted core at typical (det_drawn) keeps the drawn detector judged | 1.6 CPU-minutes |
+| the stepped benches (compression, pump, band, model, det, det_hold) write their decks and save only the nodes their figures read: the ports, E and P, DET, and the terminals of the HBTs and sg13_lv devices for the stress figures | about 10% of a compression pass, and a 71 MB raw file a pass less to read |
+| the compression bench runs its TEST-high and overdrive passes only at 2.625 V, where vce_stress and lv_stress read them | about a third of each run at the nominal supplies of tt, ss_hot and ss_cold |
+| the start-up ramps' step follows the integrator up to 200 ns rather than a fixed 20 ns | 183 s to 112 s a run |
+| the driven mode steps are 2 ns apart rather than 3 ns | the steps pass from 14 to 10 ns |
+| the flow runs once, in `make flow`, and the flow bench reads its build | about 60 CPU-seconds |
+| the output coil fault is caught by the small-signal bench (gain_band) rather than the model bench | about 6 CPU-minutes |
 
-The DET levels grew from 0.6 to 0.8 ns to keep det_settle met on the extracted core, which costs a third more of det. det and det_hold are still two thirds of the CPU time, because the locked rows ask for DET at every process and supply corner and over 30 mismatch samples, each a transient of the whole IP at 60 GHz. The 150 CPU-minutes asked for were counted on a faster machine than this one, where the first circuit's 218 were measured, so the two tables cannot be set side by side. On this machine the job is shorter than the first circuit's, but it does not reach 30 minutes on 8 cores.
+What a row judges did not change: every row keeps its corners, supplies, samples and levels in range, and DET keeps 1 dB steps, 0.8 ns levels and the 1 ps step.
 
-## The model and the control logic
+## Figures that moved
 
-The table above predates the model and the control logic. Their benches were timed in runs of each bench alone, not in a whole CI run:
+Every row met before is still met in that run. These moved by more than their noise:
 
-| bench or step | runs in CI | one run | CPU-minutes, estimated |
+| row | before (CI run of b23a7f9) | after (CI run of cdb7439) | why |
 |---|---|---|---|
-| model (schematic sweeps pump on and off, extracted sweep pump on) | 4 | 130 to 166 s of ngspice | 10 |
-| the model fault (output_coil_prefix), the model bench again on the patched copy | 4 | about 145 s | 10 |
-| flow (stock OpenROAD flow on 2 cores, then timing at both corners) | 1, and once more by `make flow` before the rebuilt check | 75 to 90 s | 5 |
-| logic (Icarus bench and reset test) | 1 | 2 s | 0 |
+| pdc at tt | 65.6 mW | 68.3 mW | the levels now reach 5 dB above the corner's IP1dB (-1.5 dBm at tt, against -3.5 dBm before), and pdc is the largest DC power over the levels |
+| vce_stress, worst | 1.48 V at ss_hot | 1.47 V at ss_cold | the detector's cascode chain drops 0.1 V more, which lowered the idle detector's Vce; the worst device is now a pair unit |
+| det_error, worst | 1.06 dB at ff_cold, extracted core | 0.83 dB at ff_cold, schematic with lumped wiring | the DET rows now run on the schematic and the curve is the schematic's |
+| det_pump_error, worst | 0.049 dB | 0.117 dB at ss_cold | the schematic view; the same timeline on the extracted core reads 0.024 dB at tt, and the cause was not traced (DET benches note) |
 
-These add about 25 CPU-minutes to the 356 above. The CI run of commit b23a7f9, the first with them, took 54.4 minutes on this machine, with 351 CPU-minutes of user time, of which the spec check took 2671 s of wall time and the three planted faults 319 s. The flow runs twice in that job, once by `make flow` ahead of the rebuilt check and once as its bench, which costs about 80 s of wall time.
+## The doubler
+
+The pump's second design adds a sixth drawn cell and runs to the benches, which must fit in the 15 CPU-minutes left. The architecture budgets 10 CPU-minutes for them.
