@@ -17,7 +17,9 @@ vsrcn srcn 0 0
 * The first two are needed for the npn13G2 model to converge as the bias enables during the
 * ramps, and KLU factors the extracted cells' matrix faster. Backward Euler damps ringing, so the
 * step pass at the end, with the supplies already up, goes back to second-order Gear to read the
-* overshoot. The option is set after reset, because reset restores the deck's own options.
+* overshoot. Its operating point at full supplies failed on the bare schematic, and 100 Tohm from
+* every node to ground (under 1 nA in all) lets gmin stepping finish, as in the idle bench. Both
+* options are set after reset, because reset restores the deck's own options.
 .options method=gear maxord=1 pivrel=0.01 klu
 
 * three supply orders, then a 10% step of the reference
@@ -47,6 +49,7 @@ alterparam iref_step=0.1
 alterparam iref_step_time=1.5u
 reset
 option maxord=2
+option rshunt=1e14
 save l.xdut.xpn.lf#branch i(vsense)
 tran 1n 2.5u 0 1n
 write step.raw

@@ -124,7 +124,7 @@ def source_of(folder):
     """The view that a run simulated: the schematic cells that a command bench wrote, or else its cells file's."""
     folder = Path(folder)
     if (folder / SCHEMATIC_CELLS).is_file():
-        return "schematic core"
+        return "schematic core with the drawn wiring"
     return "extracted core" if EXTRACTED.search((folder / "cells.spice").read_text()) else "schematic core"
 
 

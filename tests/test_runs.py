@@ -85,7 +85,7 @@ def test_source_of_the_cells(tmp_path):
     (lumped / "schematic_cells.sp").write_text("* schematic cells with wiring lumped from cells.spice\n")
     assert runs.source_of(extracted) == "extracted core"
     assert runs.source_of(schematic) == "schematic core"
-    assert runs.source_of(lumped) == "schematic core"
+    assert runs.source_of(lumped) == "schematic core with the drawn wiring"
 
 
 def test_figure_log_of_a_plain_deck_or_a_command(tmp_path):

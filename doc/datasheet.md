@@ -2,7 +2,7 @@
 
 eurypa is a 60 GHz differential driver amplifier IP for the IHP SG13G2 BiCMOS process. It drives the power amplifier of one element of a 57 to 64 GHz beamforming transmitter from the upconversion mixer, and keeps OFDM constellations clean at back-off. A cascode npn13G2 pair gives about 14 dB of gain and an output 1 dB compression point of about 6 dBm at typical into the PA's input. A self-pumped parametric network of MOS varactors at the collectors is meant to hold the gain up near compression. A squaring detector gives a DC voltage, DET, with which a production tester reads the output power without mm-wave instruments. The IP runs from 2.375 to 2.625 V over -20 to 85 C, takes 100 uA of reference current from the chip, and is controlled by three CMOS pins on the chip's 1.2 V core supply.
 
-Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit b23a7f9, whose circuits are those of this release.
+Every figure below comes from ngspice on the kit's models, and says which view it comes from. "Extracted" figures simulate the five drawn core cells (pair, varactors, pump switch, bias mirror, detector) from their layout extraction, with the coils, matching networks and control logic as schematics and estimated wires between the cells. Unless a row says otherwise they come from the sign-off of the drawn core (`signoff run signoff/eurypa.toml`) in the CI run of commit cdb7439. "Schematic with the drawn wiring" figures simulate the five cells from their schematics with each cell's extracted wiring capacitance lumped at its ports, the view in which the specification judges DET.
 
 ## Pins
 
@@ -38,8 +38,8 @@ Each mode is reached within 31 ns of a pin change at every corner (extracted, mo
 |---|---|---|
 | VCC | 2.625 V | the specification's highest supply; every HBT's Vce is held to 1.6 V up to OP1dB at this supply |
 | VDDL | 1.26 V | 1.32 V at most across any sg13_lv device |
-| available input power, VCC up to 2.625 V | -4.5 dBm | the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold with 2.625 V; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes) |
-| available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted); at +4 dBm 1.71 V |
+| available input power, VCC up to 2.625 V | -4.5 dBm | the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold with 2.625 V; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes, CI run of b23a7f9) |
+| available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted, CI run of b23a7f9); at +4 dBm 1.71 V |
 | junction temperature | -20 to 85 C | the specification's range, at which the corners were run |
 
 No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The input rating is set by the 1.6 V that the design holds every HBT's Vce to. Above -4.5 dBm at the highest supply, and above OP1dB at any supply, the pair's cascode devices see more than that.
@@ -50,28 +50,28 @@ Corners: tt (2.5 V, 25 C), ss_hot (ss, 2.375 V, 85 C), ss_cold (ss, 2.375 V, -20
 
 | parameter | conditions | min | typ | max | unit | view and run |
 |---|---|---|---|---|---|---|
-| gain | 60 GHz, -20 dBm in, pump on | 9.97 | 13.77 | 16.59 | dB | extracted, compression |
+| gain | 60 GHz, -20 dBm in, pump on | 9.96 | 13.77 | 16.59 | dB | extracted, compression |
 | gain, least over 57 to 64 GHz | small signal, pump on | 8.26 | 12.34 | 15.83 | dB | extracted, smallsig |
 | gain, most over 57 to 64 GHz | small signal, pump on | 11.61 | 14.66 | 16.72 | dB | extracted, smallsig |
-| OP1dB | 60 GHz, pump on | 5.12 | 6.03 | 6.43 | dBm | extracted, compression |
-| IP1dB | 60 GHz, pump on | -9.17 | -6.75 | -3.84 | dBm | extracted, compression |
+| OP1dB | 60 GHz, pump on | 5.11 | 6.02 | 6.43 | dBm | extracted, compression |
+| IP1dB | 60 GHz, pump on | -9.17 | -6.75 | -3.85 | dBm | extracted, compression |
 | IP1dB change, pump on minus off | 60 GHz | -0.07 | -0.06 | -0.05 | dB | extracted, compression; the specification asks for 1 dB |
-| AM-PM | up to IP1dB, 60 GHz | | 0.34 | 1.12 | deg | extracted, compression |
-| DC power | normal mode, pump on, up to OP1dB | 59.3 | 65.6 | 72.4 | mW | extracted, compression |
-| supply current, idle | EN low, 2.625 V, 1.26 V | | 16.3 | 18.3 | uA | extracted, idle |
+| AM-PM | up to IP1dB, 60 GHz | | 0.33 | 1.12 | deg | extracted, compression |
+| DC power | normal mode, pump on, largest over drive up to 5 dB past IP1dB, up to 2.625 V | 62.6 | 68.3 | 72.3 | mW | extracted, compression |
+| supply current, idle | EN low, 2.625 V, 1.26 V | | 15.8 | 17.7 | uA | extracted, idle |
 | Rollett K, differential | 1 to 120 GHz | 1.58 | 2.12 | | | extracted, smallsig |
 | Rollett K, common mode | 1 to 120 GHz | 1.39 | 1.74 | | | extracted, smallsig |
 | mu, both modes, both pump states | 1 to 200 GHz | 1.021 | 1.021 | | | extracted, smallsig |
-| DET at -8 dBm output | 25 C | 0.147 | 0.158 | 0.169 | V | extracted, det |
-| DET at +2 dBm output | 25 C | 0.433 | 0.455 | 0.474 | V | extracted, det |
-| DET error against the fixed curve | -8 to +2 dBm out, 25 C | | 0.00 | 1.06 | dB | extracted, det |
-| DET error, 30 mismatch samples | -8 to +2 dBm out, tt | | | 0.86 | dB | extracted, det |
+| DET at -8 dBm output | 25 C, corners and 30 mismatch samples | 0.155 | 0.167 | 0.178 | V | schematic with the drawn wiring, det |
+| DET at +2 dBm output | 25 C, corners and 30 mismatch samples | 0.487 | 0.505 | 0.533 | V | schematic with the drawn wiring, det |
+| DET error against the fixed curve | -8 to +2 dBm out, 25 C | | 0.00 | 0.83 | dB | schematic with the drawn wiring, det; the extracted core reads 0.83 dB at tt (det_drawn) |
+| DET error, 30 mismatch samples | -8 to +2 dBm out, tt | | | 0.88 | dB | schematic with the drawn wiring, det |
 | pair current over design | after the supply ramps | 1.002 | 1.012 | 1.018 | | extracted, startup |
 | pair current over design | 30 mismatch samples, tt | 0.982 | | 1.041 | | extracted, bias |
 | overshoot after a 10% step of IREF | | | 0 | 0 | % | extracted, startup |
-| mode change to settled | any pin | | 27 | 31 | ns | extracted, modes |
-| model OP1dB against the extracted core | each corner, pump on | 0.03 | 0.36 | 0.43 | dB | model against extracted, model |
-| IMD3 per tone | two tones, 6 dB total back-off from OP1dB, pump on | -39.2 | -39.2 | -39.0 | dBc | model, model bench |
+| mode change to settled | any pin | 26 | 27 | 31 | ns | extracted, modes |
+| model OP1dB against the extracted core | each corner, pump on | 0.04 | 0.27 | 0.41 | dB | model against extracted, model |
+| IMD3 per tone | two tones, 6 dB total back-off from OP1dB, pump on | -39.3 | -38.9 | -38.8 | dBc | model, model bench |
 | EVM, 64-QAM OFDM | 6 dB back-off from OP1dB, pump on | | 3.0 | | % | model at tt, `make evm` |
 | EVM, 64-QAM OFDM | 8 dB back-off from OP1dB, pump on | | 1.7 | | % | model at tt, `make evm` |
 
@@ -79,7 +79,7 @@ The linearizer does not reach its row: it moves IP1dB by less than 0.1 dB, and t
 
 ## Typical curves
 
-The curves are drawn by `make plots RUN=FOLDER` (`doc/plots.py`) from the extracted core at the four corners. Compression, AM-PM and DET come from the same CI run, with DET at each process corner at 25 C and three supplies. The gain, K and mu come from the smallsig bench at the four corners on this release (`make smallsig CORNER=tt,ss_hot,ss_cold,ff_cold`), whose deck also writes the gain curve from 40 to 80 GHz; its figures equal the CI run's.
+The curves are drawn by `make plots RUN=FOLDER` (`doc/plots.py`) from the sign-off folder of the same CI run. The gain, K, mu, compression and AM-PM come from the extracted core at the four corners, and DET from the schematic with the drawn wiring at each process corner at 25 C and three supplies.
 
 ![Transducer gain against frequency, pump on](gain.png)
 
@@ -93,7 +93,7 @@ The gain is the transducer gain from a 100 ohm source through the benches' balun
 
 ![DET against output power with the fixed curve, and its error against the curve](det.png)
 
-The fixed curve is the table in `data/det_curve.csv`, made from the typical run of the extracted core. Read the output power from it by interpolating against the logarithm of DET.
+The fixed curve is the table in `data/det_curve.csv`, made by `make det-curve` from a typical run of the schematic with the drawn wiring, the view in which the specification judges DET. Read the output power from it by interpolating against the logarithm of DET.
 
 ## Control logic
 

@@ -92,4 +92,6 @@ The det_hold timeline above, run once on the extracted cells at tt, read det_set
 
 ## CPU time
 
-A det run takes 43 to 54 s of CPU time and a det_hold run 90 to 112 s (90 to 101 s in an earlier run of the same benches in `build/det/hold`), depending on the load of the machine. The old benches took 217 s (det) and 367 s (det_hold) at typical on the extracted core, with eight runs at a time, as the note CPU time of the benches records. In CI that is about 35 CPU-minutes for det (42 runs), 18 to 22 for det_hold (12 runs) and 1.5 for det_drawn. det meets its budget of about 35 CPU-minutes, and det_hold misses its 15: its ten-level holds at 0.8 ns and the kept pump holds give 21.3 ns a run, and the schematic takes about 5 CPU-seconds a simulated nanosecond.
+In the CI run of commit cdb7439 (eight runs at a time), det took 36.3 CPU-minutes over its 42 runs (51 s median), det_hold 22.3 over its 12 (114 s median) and det_drawn 1.6. The old benches took 217 s (det) and 367 s (det_hold) a run at typical on the extracted core on the machine of the earlier CPU-time table, and 116 to 140 s and 167 s on this one. det meets its budget of 40 CPU-minutes, and det_hold misses its 15: its ten-level holds at 0.8 ns and the kept pump holds give 21.3 ns a run, at about 5 CPU-seconds a simulated nanosecond. The note on CPU time has the whole job.
+
+The same CI run read det_error at most 0.83 dB (ff_cold, 2.375 V), det_error_mismatch at most 0.88 dB (sample 22), det_settle at most 0.051 dB (ss_hot, 2.375 V), det_pump_error at most 0.117 dB (ss_cold, 2.375 V), all on the schematic with lumped wiring, and det_error_drawn 0.83 dB on the extracted core.
