@@ -58,7 +58,7 @@ The last CI job of the extracted core took 351 to 378 CPU-minutes (on an Intel X
 | the flow runs once, in `make flow`, and the flow bench reads its build | about 60 CPU-seconds |
 | the output coil fault is caught by the small-signal bench (gain_band) rather than the model bench | about 6 CPU-minutes |
 
-What a row judges did not change: every row keeps its corners, supplies, samples and levels in range, and DET keeps 1 dB steps, 0.8 ns levels and the 1 ps step.
+The idle bench still saves every node of its 2 ns transient, which its stress figures read device by device, because it takes 8 s a run. What a row judges did not change: every row keeps its corners, supplies, samples and levels in range, and DET keeps 1 dB steps, 0.8 ns levels and the 1 ps step.
 
 ## Figures that moved
 
