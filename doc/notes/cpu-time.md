@@ -4,43 +4,43 @@ CI may run on machines with only 2 cores and allows 120 minutes, so the whole CI
 
 ## The whole job
 
-`.ci/run` ran once on a clean clone of commit cdb7439 with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM). It passed.
+`.ci/run` ran on a clean clone with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM), twice: on commit cdb7439 and on commit d8be315, which differs from it in documents, the datasheet scripts and one option of the start-up deck's last pass. Both passed, and their figures agree but for the start-up overshoot, which both read below 1e-6 %.
 
-| measure | figure |
-|---|---|
-| user time | 8041.9 s |
-| system time | 82.0 s |
-| CPU time, user and system | 135.4 minutes |
-| wall time | 21 min 41 s |
-| cores | 8 |
+| measure | cdb7439 | d8be315 |
+|---|---|---|
+| user time | 8041.9 s | 5615.3 s |
+| system time | 82.0 s | 69.0 s |
+| CPU time, user and system | 135.4 minutes | 94.7 minutes |
+| wall time | 21 min 41 s | 15 min 21 s |
+| cores | 8 | 8 |
 
-`.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
+The two runs did the same work. The machine ran the second about 30% faster, as the same deck run alone at different hours shows too: one compression pass of the extracted core took 29 and 36 s of CPU alone, and 46 to 49 s eight at a time. Count on the first run's figure when you add runs. `.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
 
 ## Each bench
 
-The table comes from the same run, by `make cpu-time RUN=...` (`doc/cpu_time.py`). A run's time is its wall time, from the command that signoff wrote at its start to the last file written in its folder. Each run is one ngspice thread and signoff runs eight at a time on the eight cores, so a run's wall time is its CPU time, with the contention of eight runs in it. The budget is the architecture's, section Benches.
+The table comes from the same runs, by `make cpu-time RUN=...` (`doc/cpu_time.py`). A run's time is its wall time, from the command that signoff wrote at its start to the last file written in its folder. Each run is one ngspice thread and signoff runs eight at a time on the eight cores, so a run's wall time is its CPU time, with the contention of eight runs in it. The budget is the architecture's, section Benches.
 
-| bench | runs | median run | CPU-minutes | budget |
-|---|---|---|---|---|
-| det | 42 | 51 s | 36.3 | 40 |
-| det_hold | 12 | 114 s | 22.3 | 15 |
-| compression | 8 | 177 s | 20.5 | 25 |
-| band | 4 | 214 s | 13.9 | 10 |
-| modes | 4 | 161 s | 10.5 | 8 |
-| model | 4 | 119 s | 7.8 | 15 with its fault |
-| startup | 4 | 112 s | 7.5 | 5 |
-| pump | 4 | 111 s | 7.1 | 5 |
-| det_drawn | 1 | 97 s | 1.6 | |
-| smallsig | 4 | 24 s | 1.3 | |
-| bias | 30 | 2 s | 1.2 | |
-| flow | 1 | 53 s | 0.9 | |
-| idle | 4 | 8 s | 0.6 | |
-| logic | 1 | 0 s | 0.0 | |
-| all benches of `signoff/eurypa.toml` | 123 | | 131.4 | |
+| bench | runs | median run, cdb7439 | CPU-minutes, cdb7439 | CPU-minutes, d8be315 | budget |
+|---|---|---|---|---|---|
+| det | 42 | 51 s | 36.3 | 32.8 | 40 |
+| det_hold | 12 | 114 s | 22.3 | 11.5 | 15 |
+| compression | 8 | 177 s | 20.5 | 15.9 | 25 |
+| band | 4 | 214 s | 13.9 | 7.1 | 10 |
+| modes | 4 | 161 s | 10.5 | 5.3 | 8 |
+| model | 4 | 119 s | 7.8 | 4.5 | 15 with its fault |
+| startup | 4 | 112 s | 7.5 | 5.6 | 5 |
+| pump | 4 | 111 s | 7.1 | 3.5 | 5 |
+| det_drawn | 1 | 97 s | 1.6 | 0.8 | |
+| smallsig | 4 | 24 s | 1.3 | 1.4 | |
+| bias | 30 | 2 s | 1.2 | 0.8 | |
+| flow | 1 | 53 s | 0.9 | 0.5 | |
+| idle | 4 | 8 s | 0.6 | 0.3 | |
+| logic | 1 | 0 s | 0.0 | 0.0 | |
+| all benches of `signoff/eurypa.toml` | 123 | | 131.4 | 89.9 | |
 
-The spec check of `signoff/eurypa.toml` took 1042 s of wall time and its three planted faults 59 s. The rest of the job (the pip install, pytest, the core's drawing, `make flow`, `make main` on the bias and idle benches, the extraction and LVS of the drawn cells, and the five configurations of the drawn cells with their own benches, DRC and the layout fault) took under 4 CPU-minutes by the difference, and each of the five configurations under 30 s of wall time.
+In the run of cdb7439 the spec check of `signoff/eurypa.toml` took 1042 s of wall time and its three planted faults 59 s (698 s and 36 s in the second run). The rest of the job (the pip install, pytest, the core's drawing, `make flow`, `make main` on the bias and idle benches, the extraction and LVS of the drawn cells, and the five configurations of the drawn cells with their own benches, DRC and the layout fault) took about 4 CPU-minutes by the difference, and each of the five configurations under 30 s of wall time.
 
-The total meets the 150 CPU-minutes with 15 to spare. det_hold, band, modes, startup and pump miss their own budgets by 2 to 7 CPU-minutes each, and det, compression and the model with its fault are under theirs. One compression pass of the extracted core took 29 and 36 s of CPU alone at different hours, and 46 to 49 s eight at a time, so a repeat of the job can read some 10% more or less.
+The total meets the 150 CPU-minutes in both runs, with 15 to spare in the slower. In that run det_hold, band, modes, startup and pump miss their own budgets by 2 to 7 CPU-minutes each, and det, compression and the model with its fault are under theirs.
 
 ## What was done
 
