@@ -13,6 +13,7 @@ PUMP_VOLTS ?= 0.3
 PUMP_PHASES ?= 0,45,90,135,180,225,270,315
 BENCHES := compression smallsig det det_hold det_drawn bias startup pump modes idle band
 LAYOUT := build/layout/eurypa_core.gds
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: main test venv pytest layout core-png signoff pending det-curve plots characteristics cpu-time tester-limits crossings linearizer-sources ideal-pump clean $(BENCHES)
 
@@ -39,15 +40,15 @@ pytest: venv
 
 # the drawn core cells, into build/layout: make layout CELLS=eurypa_pair,eurypa_varactor
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -r layout/core.py
+	$(DRAW) -rd cells=$(CELLS) -r layout/core.py
 
 # the whole core, drawn once for the benches that simulate it
 $(LAYOUT): layout/core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells= -r layout/core.py
+	$(DRAW) -rd cells= -r layout/core.py
 
 # the picture of the drawn core in doc/, generated from the floorplan
 core-png:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$(CELLS) -rd png=doc/core.png -r layout/core.py
+	$(DRAW) -rd cells=$(CELLS) -rd png=doc/core.png -r layout/core.py
 
 signoff: venv $(LAYOUT)
 	@for config in signoff/*.toml; do \

@@ -24,7 +24,6 @@ SAVED = ".save v(srcp) v(srcn) v(outp) v(outn) v(det)"
 # at 0.145 dB at ss, against its 0.1 dB, so the levels stay at 0.8 ns. The pre-level only brings
 # DET near the lowest level, which lies below the window.
 FIRST = 0.1e-9
-RAMP = 10e-12
 LEVEL_TIME = 0.8e-9
 PRE_LEVEL_TIME = 0.4e-9
 ANALYSED_TIME = 0.15e-9
@@ -109,13 +108,8 @@ def timeline(powers):
 
 
 def envelope(readings, name="venv", node="env"):
-    """A PWL source that holds each reading's drive up to its stop, reached by a short ramp."""
-    points, start = [(0.0, 0.0), (FIRST, 0.0)], FIRST
-    for reading, volts in zip(readings, levels.amplitude([reading.drive_dbm for reading in readings])):
-        points += [(start + RAMP, volts), (reading.stop, volts)]
-        start = reading.stop
-    pairs = " ".join(f"{time * 1e9:.4f}n {volts:.5f}" for time, volts in points)
-    return f"{name} {node} 0 pwl({pairs})"
+    """A PWL source that holds each reading's drive up to its stop."""
+    return levels.held(name, node, [(reading.drive_dbm, reading.stop) for reading in readings], FIRST)
 
 
 def run_deck(corner, cells, body, readings, raw, lines=()):

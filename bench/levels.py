@@ -46,11 +46,17 @@ def windows(count=LEVELS):
     return [(FIRST_LEVEL + (level + 0.5) * LEVEL_TIME, FIRST_LEVEL + (level + 1) * LEVEL_TIME) for level in range(count)]
 
 
-def envelope(name, node, powers_dbm):
-    """A PWL source that holds each power for one level, reached by a short ramp from the one before."""
-    points = [(0.0, 0.0), (FIRST_LEVEL, 0.0)]
-    for level, volts in enumerate(amplitude(powers_dbm)):
-        start = FIRST_LEVEL + level * LEVEL_TIME
-        points += [(start + RAMP, volts), (start + LEVEL_TIME, volts)]
+def held(name, node, holds, start=FIRST_LEVEL):
+    """A PWL source that holds each (power, end time) from the end of the one before, reached by a short ramp."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    for (power, stop), volts in zip(holds, amplitude([power for power, _ in holds])):
+        points += [(start + RAMP, volts), (stop, volts)]
+        start = stop
     pairs = " ".join(f"{time * 1e9:.4f}n {volts:.5f}" for time, volts in points)
     return f"{name} {node} 0 pwl({pairs})"
+
+
+def envelope(name, node, powers_dbm):
+    """A PWL source that holds each power for one level time."""
+    stops = FIRST_LEVEL + LEVEL_TIME * (1 + np.arange(len(powers_dbm)))
+    return held(name, node, list(zip(powers_dbm, stops)))

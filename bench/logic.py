@@ -3,10 +3,10 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from flow.check import run
 from flow.netlist import OUTPUT_PINS, SUPPLIES, kit_pin_orders
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,18 +23,6 @@ STATE_CELLS = "t:$*ff t:$*dff* t:$*dlatch* t:$*sr t:$_DFF* t:$_SDFF* t:$_DLATCH*
 def kit_files():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     return kit / "spice" / "sg13g2_stdcell.spice", kit / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-
-
-def run(command, log, minutes=2):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"error: {command[0]} ran past {minutes} minutes")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stdout.write("\n".join((result.stdout + result.stderr).splitlines()[-30:]) + "\n")
-        sys.exit(f"error: {command[0]} failed, see {log}")
-    return result.stdout
 
 
 def spice_statements(path):
@@ -162,7 +150,7 @@ def equivalence(netlist, work):
         log.unlink(missing_ok=True)
         script.append(f"tee -q -o {log} sat -prove gold_{output} gate_{output} -show-inputs miter")
     (work / "equivalence.ys").write_text("\n".join(script) + "\n")
-    run(["yosys", "-s", str(work / "equivalence.ys")], work / "equivalence.log")
+    run(["yosys", "-s", str(work / "equivalence.ys")], work / "equivalence.log", 2)
 
     # read each proof
     failures = 0
@@ -191,10 +179,10 @@ def main():
         print(f"{label}: compiling {testbench.name}", flush=True)
         image = work / f"{testbench.stem}.vvp"
         run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(testbench)],
-            work / f"{testbench.stem}.compile.log")
+            work / f"{testbench.stem}.compile.log", 2)
 
         print(f"{label}: running", flush=True)
-        output = run(["vvp", "-n", str(image)], work / f"{testbench.stem}.log")
+        output = run(["vvp", "-n", str(image)], work / f"{testbench.stem}.log", 2)
 
         # report misses and read the count
         for line in output.splitlines():
