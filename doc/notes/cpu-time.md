@@ -4,21 +4,21 @@ CI may run on machines with only 2 cores and allows 120 minutes, so the whole CI
 
 ## The whole job
 
-`.ci/run` ran on a clean clone with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM), twice: on commit cdb7439 and on commit d8be315, which differs from it in documents, the datasheet scripts and one option of the start-up deck's last pass. Both passed, and their figures agree but for the start-up overshoot, which both read below 1e-6 %.
+`.ci/run` ran on a clean clone with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM), three times: on commit cdb7439, on commit d8be315, which differs from it in documents, the datasheet scripts and one option of the start-up deck's last pass, and on commit 51f5449, which shares code between the benches without changing a deck. All three passed, and their figures agree but for the start-up overshoot, which each reads below 1e-6 %.
 
-| measure | cdb7439 | d8be315 |
-|---|---|---|
-| user time | 8041.9 s | 5615.3 s |
-| system time | 82.0 s | 69.0 s |
-| CPU time, user and system | 135.4 minutes | 94.7 minutes |
-| wall time | 21 min 41 s | 15 min 21 s |
-| cores | 8 | 8 |
+| measure | cdb7439 | d8be315 | 51f5449 |
+|---|---|---|---|
+| user time | 8041.9 s | 5615.3 s | 6380.2 s |
+| system time | 82.0 s | 69.0 s | 73.2 s |
+| CPU time, user and system | 135.4 minutes | 94.7 minutes | 107.6 minutes |
+| wall time | 21 min 41 s | 15 min 21 s | 17 min 22 s |
+| cores | 8 | 8 | 8 |
 
-The two runs did the same work. The machine ran the second about 30% faster, as the same deck run alone at different hours shows too: one compression pass of the extracted core took 29 and 36 s of CPU alone, and 46 to 49 s eight at a time. Count on the first run's figure when you add runs. `.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
+The runs did the same work. The machine ran the second about 30% faster than the first, as the same deck run alone at different hours shows too: one compression pass of the extracted core took 29 and 36 s of CPU alone, and 46 to 49 s eight at a time. Count on the first run's figure when you add runs. `.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
 
 ## Each bench
 
-The table comes from the same runs, by `make cpu-time RUN=...` (`doc/cpu_time.py`). A run's time is its wall time, from the command that signoff wrote at its start to the last file written in its folder. Each run is one ngspice thread and signoff runs eight at a time on the eight cores, so a run's wall time is its CPU time, with the contention of eight runs in it. The budget is the architecture's, section Benches.
+The table comes from the first two runs, by `make cpu-time RUN=...` (`doc/cpu_time.py`). A run's time is its wall time, from the command that signoff wrote at its start to the last file written in its folder. Each run is one ngspice thread and signoff runs eight at a time on the eight cores, so a run's wall time is its CPU time, with the contention of eight runs in it. The budget is the architecture's, section Benches.
 
 | bench | runs | median run, cdb7439 | CPU-minutes, cdb7439 | CPU-minutes, d8be315 | budget |
 |---|---|---|---|---|---|
