@@ -313,3 +313,8 @@ The drawn and extracted core was reviewed at its landing: the sign-off configura
      - ``make main`` on a fresh clone read every row 'not measured' and exited 0, because the drawn cells were not built.
      - ``make main`` and every bench target draw the core first, and ``make main`` fails when a row has no figure, while a measured miss stays an entry of the table. CI runs ``make main`` on its two shortest benches from its clean clone.
      - ``.ci/run``; tests of the table reader in ``tests/test_unmeasured.py``
+   * - D17
+     - minor
+     - The 2.625 V input rating fails with fast devices and slow passives: a pair cascode passes 1.6 V of Vce at -4.5 dBm.
+     - Rating scoped to the four sign-off corners, crossing named.
+     - none; ``make crossings`` skips compression there

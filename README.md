@@ -68,7 +68,7 @@ The project adds rows of its own, from the design reviews:
 
 The band bench's levels are placed for the extracted core, and on the bare schematic the 64 GHz IP1dB (-8.4 dBm at tt) lies below them, so that bench stops there with its message and the schematic column has no band figures.
 
-At +4 dBm of input the largest Vce on the extracted core is 1.72 V at typical and 1.87 V at ff_cold, both at 2.625 V (compression bench, overdrive pass, CI run of cdb7439), so the datasheet gives -4.5 dBm as the absolute maximum input at 2.625 V, the highest level of the CI run of b23a7f9's sweep at which every HBT stays within 1.6 V at ff_cold. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
+At +4 dBm of input the largest Vce on the extracted core is 1.72 V at typical and 1.87 V at ff_cold, both at 2.625 V (compression bench, overdrive pass, CI run of cdb7439), so the datasheet gives -4.5 dBm as the absolute maximum input at 2.625 V, found at the four sign-off corners: it is the highest level of the CI run of b23a7f9's sweep at which every HBT stays within 1.6 V at ff_cold. The rating fails at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C, 2.625 V), where a cascode unit of the pair passes 1.6 V of Vce at -4.5 dBm. Each drawn cell also passes its own configuration (DRC clean, LVS matched, one row at tt, ss_hot and ff_cold), and the crossings of the ranges are in `doc/notes/crossings.md`, with what they missed on the pending list.
 
 The plots below are drawn by `make plots RUN=FOLDER` from the sign-off folder of the CI run of cdb7439. The gain, K, mu, compression and AM-PM come from the extracted core at tt, ss_hot, ss_cold and ff_cold, and DET from the schematic cells with the drawn wiring at each process corner at 25 C and three supplies.
 
@@ -88,7 +88,7 @@ On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong 
 
 | pin | kind | range | function |
 |---|---|---|---|
-| INP, INN | RF input | -20 dBm to the absolute maximum, -4.5 dBm available at 2.625 V | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
+| INP, INN | RF input | -20 dBm to the absolute maximum, -4.5 dBm available at 2.625 V at the four sign-off corners; at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C), -4.5 dBm takes a cascode unit of the pair past 1.6 V of Vce | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
 | OUTP, OUTN | RF output | up to OP1dB | to the PA input (100 ohm differential with 50 fF a pin), AC-coupled inside |
 | VCC | supply | 2.375 to 2.625 V | pair, bias and detector |
 | VDDL | supply | 1.14 to 1.26 V | control logic; the chip's regulated 1.2 V core supply |

@@ -38,11 +38,11 @@ Each mode is reached within 31 ns of a pin change at every corner (extracted, mo
 |---|---|---|
 | VCC | 2.625 V | the specification's highest supply; every HBT's Vce is held to 1.6 V up to OP1dB at this supply |
 | VDDL | 1.26 V | 1.32 V at most across any sg13_lv device |
-| available input power, VCC up to 2.625 V | -4.5 dBm | the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold with 2.625 V; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes, CI run of b23a7f9) |
+| available input power, VCC up to 2.625 V | -4.5 dBm | found at the four sign-off corners with 2.625 V: the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes, CI run of b23a7f9). The rating fails at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C, 2.625 V), where a cascode unit of the pair passes 1.6 V of Vce at -4.5 dBm; `make crossings` does not run the compression bench at that crossing |
 | available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted, CI run of b23a7f9); at +4 dBm 1.71 V |
 | junction temperature | -20 to 85 C | the specification's range, at which the corners were run |
 
-No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The input rating is set by the 1.6 V that the design holds every HBT's Vce to. Above -4.5 dBm at the highest supply, and above OP1dB at any supply, the pair's cascode devices see more than that.
+No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The input ratings keep every HBT's Vce within 1.6 V with EN high at the four sign-off corners. At the crossing of fast devices with slow passives, the 2.625 V rating fails.
 
 ## Electrical characteristics
 
