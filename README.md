@@ -88,7 +88,7 @@ On the drawn core the linearizer moves IP1dB by less than 0.1 dB, and the wrong 
 
 | pin | kind | range | function |
 |---|---|---|---|
-| INP, INN | RF input | -20 dBm to the absolute maximum, -4.5 dBm available at 2.625 V at the four sign-off corners; at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C), -4.5 dBm takes a cascode unit of the pair past 1.6 V of Vce | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
+| INP, INN | RF input | -20 dBm to the absolute maximum, -4.5 dBm available at 2.625 V at the four sign-off corners, not at the crossing of fast devices with slow passives | 60 GHz signal from a 100 ohm differential source, AC-coupled inside |
 | OUTP, OUTN | RF output | up to OP1dB | to the PA input (100 ohm differential with 50 fF a pin), AC-coupled inside |
 | VCC | supply | 2.375 to 2.625 V | pair, bias and detector |
 | VDDL | supply | 1.14 to 1.26 V | control logic; the chip's regulated 1.2 V core supply |

@@ -38,11 +38,11 @@ Each mode is reached within 31 ns of a pin change at every corner (extracted, mo
 |---|---|---|
 | VCC | 2.625 V | the specification's highest supply; every HBT's Vce is held to 1.6 V up to OP1dB at this supply |
 | VDDL | 1.26 V | 1.32 V at most across any sg13_lv device |
-| available input power, VCC up to 2.625 V | -4.5 dBm | found at the four sign-off corners with 2.625 V: the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold; at +4 dBm it is 1.88 V (extracted, compression bench, pump on and overdrive passes, CI run of b23a7f9). The rating fails at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C, 2.625 V), where a cascode unit of the pair passes 1.6 V of Vce at -4.5 dBm; `make crossings` does not run the compression bench at that crossing |
-| available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted, CI run of b23a7f9); at +4 dBm 1.71 V |
+| available input power, VCC up to 2.625 V | -4.5 dBm | found at the four sign-off corners with 2.625 V (extracted, compression bench, pump on and overdrive passes): the largest Vce of any HBT is 1.586 V at -4.5 dBm and 1.617 V at -3.5 dBm at ff_cold, and 1.88 V at +4 dBm (CI run of b23a7f9); at tt, ss_hot and ss_cold it stays under 1.49 V at -4.5 dBm (read level by level from the raw files of the CI run of d56ddd7). The rating fails at the crossing of fast devices with slow passives (ff, bcs HBTs, wcs rppd and cmim, -20 C, 2.625 V), where a cascode unit of the pair passes 1.6 V of Vce at -4.5 dBm; `make crossings` does not run the compression bench at that crossing |
+| available input power, VCC up to 2.5 V | -3.5 dBm | 1.487 V at -3.5 dBm at tt with 2.5 V (extracted, CI run of b23a7f9), and at +4 dBm 1.71 V; at ss_hot and ss_cold with 2.375 V, 1.488 V at most at -3.5 dBm (read level by level from the raw files of the CI run of d56ddd7) |
 | junction temperature | -20 to 85 C | the specification's range, at which the corners were run |
 
-No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The input ratings keep every HBT's Vce within 1.6 V with EN high at the four sign-off corners. At the crossing of fast devices with slow passives, the 2.625 V rating fails.
+No run went beyond the operating supplies, so the supply ratings are the highest operating supplies. The 2.625 V input rating keeps every HBT's Vce within 1.6 V with EN high at the four sign-off corners, and the 2.5 V rating does at tt, ss_hot and ss_cold; no run puts fast devices at 2.5 V. At the crossing of fast devices with slow passives, the 2.625 V rating fails.
 
 ## Electrical characteristics
 
