@@ -4,15 +4,15 @@ CI may run on machines with only 2 cores and allows 120 minutes, so the whole CI
 
 ## The whole job
 
-`.ci/run` ran on a clean clone with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM), three times: on commit cdb7439, on commit d8be315, which differs from it in documents, the datasheet scripts and one option of the start-up deck's last pass, and on commit 51f5449, which shares code between the benches without changing a deck. All three passed, and their figures agree but for the start-up overshoot, which each reads below 1e-6 %.
+`.ci/run` ran on a clean clone with an empty HOME, under GNU time, on this machine (8 cores of an AMD EPYC under KVM), four times: on commit cdb7439, on commit d8be315, which differs from it in documents, the datasheet scripts and one option of the start-up deck's last pass, and on commit 51f5449, which shares code between the benches without changing a deck, and on commit d56ddd7, which differs from 51f5449 in documents only. All four passed. The first three agree in their figures but for the start-up overshoot, which each reads below 1e-6 %; the fourth's figures were not compared with theirs, and its list of open items is the same as 51f5449's.
 
-| measure | cdb7439 | d8be315 | 51f5449 |
-|---|---|---|---|
-| user time | 8041.9 s | 5615.3 s | 6380.2 s |
-| system time | 82.0 s | 69.0 s | 73.2 s |
-| CPU time, user and system | 135.4 minutes | 94.7 minutes | 107.6 minutes |
-| wall time | 21 min 41 s | 15 min 21 s | 17 min 22 s |
-| cores | 8 | 8 | 8 |
+| measure | cdb7439 | d8be315 | 51f5449 | d56ddd7 |
+|---|---|---|---|---|
+| user time | 8041.9 s | 5615.3 s | 6380.2 s | 4741.2 s |
+| system time | 82.0 s | 69.0 s | 73.2 s | 62.4 s |
+| CPU time, user and system | 135.4 minutes | 94.7 minutes | 107.6 minutes | 80.1 minutes |
+| wall time | 21 min 41 s | 15 min 21 s | 17 min 22 s | 13 min 6 s |
+| cores | 8 | 8 | 8 | 8 |
 
 The runs did the same work. The machine ran the second about 30% faster than the first, as the same deck run alone at different hours shows too: one compression pass of the extracted core took 29 and 36 s of CPU alone, and 46 to 49 s eight at a time. Count on the first run's figure when you add runs. `.ci/run` also prints the job's own CPU time at its end, with the shell's `times`.
 
